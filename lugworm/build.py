@@ -1,0 +1,27 @@
+"""Build every layout into GDS."""
+
+import sys
+from pathlib import Path
+
+from lugworm import cells
+from lugworm.export import write_gds
+from lugworm.primitives import mirror, pair
+
+
+def designs():
+    for name, params in cells.PAIRS.items():
+        yield name, pair.layout(name, **params)
+    for name, params in cells.MIRRORS.items():
+        yield name, mirror.layout(name, **params)
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build")
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for name, design in designs():
+        write_gds(design, out / "gds" / f"{name}.gds")
+        print(f"{name}: {design.params['width'] / 1000:.2f} x {design.params['height'] / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

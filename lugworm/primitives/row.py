@@ -1,0 +1,169 @@
+"""One MOS row of matched devices in a guard ring, routed on met1 stubs and met2 tracks."""
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.grid import CircularMapping as CM
+from laygo2.object.grid import CircularMappingArray as CMA
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin, Rect, Text
+
+from lugworm.tech import RULES as R
+from lugworm.tech import templates as T
+
+TRACK = 300  # met2 track width
+TRACK_PITCH = 600
+STRAP_PITCH = 560
+ENDCAP = 160  # route extension past a via centre: half the cut and its end enclosure
+
+
+class RowSpec:
+    """A row of gates: the net of every gate and of every diffusion region, dummies included."""
+
+    def __init__(self, flavour, w, l, gate_nets, sd_nets, below, above, bulk="bulk",
+                 groups=None):
+        if len(sd_nets) != len(gate_nets) + 1:
+            raise ValueError("a row needs one more diffusion region than gates")
+        self.flavour = flavour
+        self.w = w
+        self.l = l
+        self.gate_nets = list(gate_nets)
+        self.sd_nets = list(sd_nets)
+        self.below = list(below)
+        self.above = list(above)
+        self.bulk = bulk
+        self.groups = groups or {}
+        for net in self.sd_nets:
+            if net not in self.below:
+                raise ValueError(f"diffusion net {net} has no track below the row")
+        for net in self.gate_nets:
+            if net not in self.above and net != bulk:
+                raise ValueError(f"gate net {net} has no track above the row")
+
+
+def build_row(name, spec, ports):
+    """Place and route one matched row; returns the laygo2 Design."""
+    dsn = Design(name=name, libname="lugworm")
+    template = T.nmos_lvt if spec.flavour == "n" else T.pmos_lvt
+    row = T.MosRow(spec.flavour, spec.w, spec.l, len(spec.gate_nets) - 2, dummies=1)
+
+    straps = [net for net in spec.below if net in spec.above]
+    above = list(spec.above)
+    if spec.bulk in spec.gate_nets and spec.bulk not in above:
+        above.append(spec.bulk)
+
+    # vertical plan
+    ring = T.TAP
+    below_y = [700 + index * TRACK_PITCH for index in range(len(spec.below))]
+    row_y = (below_y[-1] if below_y else 250) + 450 + R["poly_endcap"]
+    above_y = [row_y + row.top + 400 + index * TRACK_PITCH for index in range(len(above))]
+    top_ring_y = (above_y[-1] if above_y else row_y + row.top) + 400
+    height = top_ring_y + ring
+
+    # horizontal plan
+    strap_x = [700 + index * STRAP_PITCH for index in range(len(straps))]
+    row_x = (strap_x[-1] + 300 if strap_x else 400) + 400
+    row_x1 = row_x + row.width
+    right_strap_x = [row_x1 + (row_x - x) for x in strap_x]
+    right_ring_x = row_x1 + row_x - ring
+    width = right_ring_x + ring
+
+    # device row on its placement grid
+    place = PlacementGrid(
+        name="mos", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[row_x]),
+        hgrid=OneDimGrid(name="y", scope=[0, height], elements=[row_y]))
+    mos = template.generate(name="row", params=dict(w=row.w, l=row.l, nf=row.nf))
+    dsn.place(inst=mos, grid=place, mn=[0, 0])
+
+    # ring
+    _ring(dsn, spec.flavour, width, height)
+
+    # routing grid: met1 columns at every stub and strap, met2 rows at every track
+    columns = sorted({*(row_x + row.sd_x(k) for k in range(row.gates + 1)),
+                      *(row_x + row.gate_x(k) for k in range(row.gates)),
+                      *strap_x, *right_strap_x, ring // 2, right_ring_x + ring // 2})
+    sd_end = row_y + row.sd_metal()[0] + 100
+    gate_end = row_y + (row.gate_pad()[0] + row.gate_pad()[1]) // 2
+    rows_y = sorted({*below_y, *above_y, sd_end, gate_end})
+    grid = _routing_grid(columns, rows_y)
+    col = {x: index for index, x in enumerate(columns)}
+    line = {y: index for index, y in enumerate(rows_y)}
+
+    # diffusion stubs down to their tracks
+    for k, net in enumerate(spec.sd_nets):
+        x = row_x + row.sd_x(k)
+        y = below_y[spec.below.index(net)]
+        dsn.route(grid=grid, mn=[[col[x], line[sd_end]], [col[x], line[y]]], via_tag=[False, True])
+
+    # gate stubs up to their tracks
+    for k, net in enumerate(spec.gate_nets):
+        x = row_x + row.gate_x(k)
+        y = above_y[above.index(net)]
+        dsn.route(grid=grid, mn=[[col[x], line[gate_end]], [col[x], line[y]]], via_tag=[False, True])
+
+    # tracks, all of one length, straps and ring taps at both ends
+    x_left = strap_x[0] if strap_x else row_x + row.sd_x(0)
+    x_right = right_strap_x[0] if right_strap_x else row_x + row.sd_x(row.gates)
+    for net, y in list(zip(spec.below, below_y)) + list(zip(above, above_y)):
+        if net == spec.bulk:
+            dsn.route(grid=grid, mn=[[col[ring // 2], line[y]], [col[right_ring_x + ring // 2], line[y]]],
+                      via_tag=[True, True])
+        else:
+            dsn.route(grid=grid, mn=[[col[x_left], line[y]], [col[x_right], line[y]]])
+    for index, net in enumerate(straps):
+        y0 = below_y[spec.below.index(net)]
+        y1 = above_y[above.index(net)]
+        for x in (strap_x[index], right_strap_x[index]):
+            dsn.route(grid=grid, mn=[[col[x], line[y0]], [col[x], line[y1]]], via_tag=[True, True])
+
+    # port labels on metal
+    labelled = set()
+    for net, y in list(zip(spec.below, below_y)) + list(zip(above, above_y)):
+        if net in ports and net != spec.bulk and net not in labelled:
+            labelled.add(net)
+            _label(dsn, net, "met2", x_right - 400, y - TRACK // 2, x_right, y + TRACK // 2)
+    _label(dsn, spec.bulk, "met1", width // 2 - 200, 40, width // 2 + 200, 300)
+
+    dsn.params = dict(width=width, height=height, row_x=row_x, row_y=row_y,
+                      pitch=row.pitch, gates=row.gates, groups=spec.groups)
+    return dsn
+
+
+def _routing_grid(columns, rows_y):
+    top = max(columns[-1], rows_y[-1]) + 1000
+    vgrid = OneDimGrid(name="m1x", scope=[0, top], elements=columns)
+    hgrid = OneDimGrid(name="m2y", scope=[0, top], elements=rows_y)
+    ncol, nrow = len(columns), len(rows_y)
+    return RoutingGrid(
+        name="m1m2", vgrid=vgrid, hgrid=hgrid,
+        vwidth=CM([T.STUB] * ncol), hwidth=CM([TRACK] * nrow),
+        vextension=CM([ENDCAP] * ncol), hextension=CM([ENDCAP] * nrow),
+        vlayer=CM([["met1", "drawing"]] * ncol, dtype=object),
+        hlayer=CM([["met2", "drawing"]] * nrow, dtype=object),
+        pin_vlayer=CM([["met1", "pin"]] * ncol, dtype=object),
+        pin_hlayer=CM([["met2", "pin"]] * nrow, dtype=object),
+        viamap=CMA(elements=np.array([[T.via1] * nrow] * ncol, dtype=object), dtype=object),
+        primary_grid="horizontal",
+        vextension0=CM([ENDCAP] * ncol), hextension0=CM([ENDCAP] * nrow))
+
+
+def _ring(dsn, flavour, width, height):
+    kind = "ptap" if flavour == "n" else "ntap"
+    template = T.ptap if kind == "ptap" else T.ntap
+    for name, xy, params in (
+            ("ring_b", [0, 0], dict(length=width)),
+            ("ring_t", [0, height - T.TAP], dict(length=width)),
+            ("ring_l", [0, 0], dict(length=height, vertical=True, skip=T.TAP)),
+            ("ring_r", [width - T.TAP, 0], dict(length=height, vertical=True, skip=T.TAP))):
+        inst = template.generate(name=name, params=params)
+        inst.xy = np.array(xy)
+        dsn.append(inst)
+    if flavour == "p":
+        enc = R["nwell_ntap_enc"]
+        dsn.append(Rect(xy=[[-enc, -enc], [width + enc, height + enc]], layer=["nwell", "drawing"],
+                        name="nwell"))
+
+
+def _label(dsn, net, metal, x0, y0, x1, y1):
+    dsn.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[metal, "pin"], netname=net, name=f"pin_{net}"))
+    dsn.append(Text(xy=[(x0 + x1) // 2, (y0 + y1) // 2], layer=[metal, "label"], text=net,
+                    name=f"label_{net}"))
