@@ -2,18 +2,15 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import CircularMapping as CM
-from laygo2.object.grid import CircularMappingArray as CMA
-from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, Text
 
 from lugworm.tech import RULES as R
+from lugworm.tech import grids
 from lugworm.tech import templates as T
 
 TRACK = 300  # met2 track width
 TRACK_PITCH = 600
 STRAP_PITCH = 560
-ENDCAP = 160  # route extension past a via centre: half the cut and its end enclosure
 
 
 class RowSpec:
@@ -68,9 +65,7 @@ def build_row(name, spec, ports):
     width = right_ring_x + ring
 
     # device row on its placement grid
-    place = PlacementGrid(
-        name="mos", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[row_x]),
-        hgrid=OneDimGrid(name="y", scope=[0, height], elements=[row_y]))
+    place = grids.placement_grid("mos", row.pitch, row.top, origin=(row_x, row_y))
     mos = template.generate(name="row", params=dict(w=row.w, l=row.l, nf=row.nf))
     dsn.place(inst=mos, grid=place, mn=[0, 0])
 
@@ -84,7 +79,7 @@ def build_row(name, spec, ports):
     sd_end = row_y + row.sd_metal()[0] + 100
     gate_end = row_y + (row.gate_pad()[0] + row.gate_pad()[1]) // 2
     rows_y = sorted({*below_y, *above_y, sd_end, gate_end})
-    grid = _routing_grid(columns, rows_y)
+    grid = grids.routing_grid("met1", "met2", columns, rows_y, vwidth=T.STUB, hwidth=TRACK)
     col = {x: index for index, x in enumerate(columns)}
     line = {y: index for index, y in enumerate(rows_y)}
 
@@ -126,24 +121,6 @@ def build_row(name, spec, ports):
     dsn.params = dict(width=width, height=height, row_x=row_x, row_y=row_y,
                       pitch=row.pitch, gates=row.gates, groups=spec.groups)
     return dsn
-
-
-def _routing_grid(columns, rows_y):
-    top = max(columns[-1], rows_y[-1]) + 1000
-    vgrid = OneDimGrid(name="m1x", scope=[0, top], elements=columns)
-    hgrid = OneDimGrid(name="m2y", scope=[0, top], elements=rows_y)
-    ncol, nrow = len(columns), len(rows_y)
-    return RoutingGrid(
-        name="m1m2", vgrid=vgrid, hgrid=hgrid,
-        vwidth=CM([T.STUB] * ncol), hwidth=CM([TRACK] * nrow),
-        vextension=CM([ENDCAP] * ncol), hextension=CM([ENDCAP] * nrow),
-        vlayer=CM([["met1", "drawing"]] * ncol, dtype=object),
-        hlayer=CM([["met2", "drawing"]] * nrow, dtype=object),
-        pin_vlayer=CM([["met1", "pin"]] * ncol, dtype=object),
-        pin_hlayer=CM([["met2", "pin"]] * nrow, dtype=object),
-        viamap=CMA(elements=np.array([[T.via1] * nrow] * ncol, dtype=object), dtype=object),
-        primary_grid="horizontal",
-        vextension0=CM([ENDCAP] * ncol), hextension0=CM([ENDCAP] * nrow))
 
 
 def _ring(dsn, flavour, width, height):

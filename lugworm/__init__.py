@@ -1,0 +1,1 @@
+"""laygo2 layout primitives for SkyWater 130."""
