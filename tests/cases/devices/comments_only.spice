@@ -1,0 +1,3 @@
+* Nothing but comments and control lines
+.param w=1
+.end

@@ -1,0 +1,44 @@
+# lugworm-cells
+
+lugworm-cells is a Python library of laygo2 template-and-grid layout primitives for SkyWater 130 (the sky130A PDK). Each primitive is generated from a few parameters: a common-centroid differential pair with dummies, a current mirror with the diode at the centre, an interleaved resistor array, a MiM unit-capacitor array, and N-well and P-tap guard rings. The block that proves the library is `vaf_osc`, a 32 MHz voltage-averaging-feedback relaxation oscillator, which is carried from its sizing equations to extracted sign-off. It is followed by `cdac6`, a 6-bit MiM capacitor DAC built from the same unit capacitor.
+
+## Set-up
+
+On a fresh machine, two commands are needed:
+
+```
+make
+make check
+```
+
+`make` creates a virtual environment in `.venv` from the pinned `requirements.txt` (with `python3 -m venv`, Python 3.11) and builds every layout into `build/gds` and every schematic netlist into `build/spice`. `make check` runs the unit tests, extracts the primitives, runs our device rule check on the schematic and extracted netlists, and runs `signoff run` on each configuration in CI. Every step must exit 0. `make clean` removes `build/`.
+
+laygo2's own GDS writer needs gdspy, which we do not install. Our export goes through `klayout.db` instead.
+
+## Tools
+
+These tools are not installed by `make` and must be on PATH. The kit must be at `$PDK_ROOT/sky130A`.
+
+| Tool | Used for | Version on our machines |
+|---|---|---|
+| magic | DRC and parasitic extraction | 8.3.629 |
+| netgen | LVS | 1.5.321 |
+| klayout | KLayout DRC and viewing layouts (the Python module comes from `make`) | 0.30.8 |
+| ngspice | testbenches | 45 |
+| signoff | the sign-off command, which runs DRC, LVS, extraction and the benches against the limits | 1.6c |
+
+A configuration is signed off only by a run whose last line is `SIGNOFF PASS`. A run that ends in `SIGNOFF OPEN` also exits 0, because everything that failed is listed in `signoff/pending`, the list of what is still open. CI prints that list at the end of every run.
+
+CI also prints `tests/misses.txt`, which lists failing test cases of our own by pytest node ID, each with its reason. These cases stay in and run as strict xfail, so they do not fail CI, but a listed case that starts to pass does, and so does a row naming a test that no longer exists.
+
+## Layout
+
+| Folder | Contains |
+|---|---|
+| `lugworm/` | the Python package: technology, primitives, blocks, GDS export, netlists, sizing and our own checks |
+| `benches/` | ngspice testbenches for sign-off and sizing |
+| `cells/` | hand-written schematics |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `views/` | symbol, LEF and Verilog views with their generators |
+| `doc/` | datasheet and design notes |
+| `tests/` | pytest tests, with inputs written here in `cases/`, files taken from elsewhere in `fixtures/`, and deliberate-bug patches in `faults/` |
