@@ -1,0 +1,119 @@
+"""Schematic netlists of the primitive cells, written from their parameters."""
+
+import math
+import sys
+from pathlib import Path
+
+from lugworm.cells import MIRRORS, PAIRS, PORTS
+
+MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+MIN_LENGTH_UM = 0.35
+MIN_WIDTH_UM = 0.42
+
+SIZES = {"pair": ("units",), "mirror": ("diode_units", "out_units")}
+
+# drain, gate, source of each device
+DEVICES = {
+    "pair": {"A": ("outa", "ina", "tail"), "B": ("outb", "inb", "tail"), "DUMMY": ("tail", "bulk", "tail")},
+    "mirror": {"D": ("in", "in", "src"), "O": ("out", "in", "src"), "DUMMY": ("src", "src", "src")},
+}
+
+
+def check_parameters(name, kind, params):
+    if kind not in SIZES:
+        raise ValueError(f"{name}: unknown kind {kind!r}, expected one of {sorted(SIZES)}")
+    if not isinstance(name, str) or not name or any(character.isspace() for character in name):
+        raise ValueError(f"cell name {name!r} must be one word")
+    if not isinstance(params, dict):
+        raise ValueError(f"{name}: parameters must be a dict, got {type(params).__name__}")
+
+    expected = {"flavour", "w", "l", *SIZES[kind]}
+    if missing := expected - params.keys():
+        raise ValueError(f"{name}: missing parameters {sorted(missing)}")
+    if unknown := params.keys() - expected:
+        raise ValueError(f"{name}: unknown parameters {sorted(unknown)}")
+
+    if params["flavour"] not in MODELS:
+        raise ValueError(f"{name}: unknown flavour {params['flavour']!r}, expected one of {sorted(MODELS)}")
+
+    for key in ("w", "l"):
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name}: {key}={value!r} must be a positive number of um")
+    if params["l"] < MIN_LENGTH_UM:
+        raise ValueError(f"{name}: l={params['l']} um is below the {MIN_LENGTH_UM} um minimum")
+    if params["w"] < MIN_WIDTH_UM:
+        raise ValueError(f"{name}: w={params['w']} um is below the {MIN_WIDTH_UM} um minimum")
+
+    for key in SIZES[kind]:
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ValueError(f"{name}: {key}={value!r} must be a positive whole number")
+
+    # Both counts must be even because pairs are placed in ABBA groups and a mirror splits its
+    # output units around the diode.
+    if kind == "pair" and params["units"] % 2:
+        raise ValueError(f"{name}: units={params['units']} must be even for the ABBA pattern")
+    if kind == "mirror" and params["out_units"] % 2:
+        raise ValueError(f"{name}: out_units={params['out_units']} must be even to split around the diode")
+
+
+def row(kind, params):
+    """Device letter of every finger, left to right, dummies included."""
+    if kind == "pair":
+        units = "ABBA" * (params["units"] // 2)
+    else:
+        side = "O" * (params["out_units"] // 2)
+        units = side + "D" * params["diode_units"] + side
+    return ["DUMMY", *(letter for letter in units for _ in range(2)), "DUMMY"]
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def write_schematic(name, kind, params):
+    check_parameters(name, kind, params)
+    model = MODELS[params["flavour"]]
+    sizes = f"w={number(params['w'])} l={number(params['l'])}"
+    counts = {}
+    lines = [
+        f"* {name}: {kind}, {params['flavour']} flavour, {sizes}, "
+        + ", ".join(f"{key}={params[key]}" for key in SIZES[kind]),
+        f".subckt {name} {' '.join(PORTS[kind])}",
+    ]
+
+    # one instance per finger, in row order
+    for letter in row(kind, params):
+        index = counts.get(letter, 0)
+        counts[letter] = index + 1
+        drain, gate, source = DEVICES[kind][letter]
+        lines.append(f"X{letter}{index} {drain} {gate} {source} bulk {model} {sizes}")
+
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for kind, table in (("pair", PAIRS), ("mirror", MIRRORS)):
+        for name, params in table.items():
+            path = folder / f"{name}.spice"
+            path.write_text(write_schematic(name, kind, params))
+            written.append(path)
+    return written
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python -m lugworm.netlist FOLDER", file=sys.stderr)
+        return 2
+    for path in write_all(arguments[0]):
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,136 @@
+"""The pair and mirror benches against known offsets and ratio errors, on the schematics."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lugworm import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+PAIR_TAGS = ["n4", "n20", "n24", "p4", "p20", "p40"]
+MIRROR_TAGS = ["n1", "n2", "n4", "p1", "p2", "p4"]
+FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
+
+
+def models():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        pytest.fail(f"no model library at {library}")
+    return library
+
+
+def runnable(bench_text, folder, corner="tt"):
+    """The bench with the kit's models and our schematics, which signoff would otherwise supply."""
+    title, body = bench_text.split("\n", 1)
+    loads = [f'.lib "{models()}" {corner}']
+    loads += [f'.include "{path}"' for path in netlist.write_all(folder / "spice")]
+    return "\n".join([title, *loads, body])
+
+
+def simulate(deck_text, folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    deck = folder / "bench.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning from checkvalid)", line)]
+    assert not errors, "\n".join(errors)
+    return figures(log)
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        if match := FIGURE.match(line):
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
+
+
+def with_known_offset(text, tag, volts):
+    """Put an ideal source in series with the ina pin of one pair."""
+    text, count = re.subn(rf"(?m)^X{tag} ina_{tag} ", f"X{tag} gate_{tag} ", text)
+    assert count == 1, f"pair {tag} not found in the bench"
+    return text.replace("\n.control", f"\nVknown_{tag} gate_{tag} ina_{tag} {volts}\n.control", 1)
+
+
+def with_known_error(text, tag, amperes):
+    """Add a known current to the output that Vsense reads, on top of the drain current."""
+    if tag.startswith("n"):
+        extra = f"Iknown_{tag} out_{tag} 0 {amperes}"
+    else:
+        extra = f"Iknown_{tag} vdd out_{tag} {amperes}"
+    assert re.search(rf"(?m)^X{tag} in_{tag} out_{tag} ", text), f"mirror {tag} not found in the bench"
+    return text.replace("\n.control", f"\n{extra}\n.control", 1)
+
+
+def test_bench_cells_match_the_library():
+    from lugworm.cells import MIRRORS, PAIRS
+
+    pair = (ROOT / "benches/pair.sp").read_text()
+    mirror = (ROOT / "benches/mirror.sp").read_text()
+    assert sorted(re.findall(r"(?m)^X\w+ .* (pair_\w+)$", pair)) == sorted(PAIRS)
+    assert sorted(re.findall(r"(?m)^X\w+ .* (mirror_\w+)$", mirror)) == sorted(MIRRORS)
+
+    # the control section's ratios must follow the cells
+    ratios = dict(re.findall(r"(?m)^let ratio_(\w+) = (\S+)$", mirror))
+    for tag, name in zip(MIRROR_TAGS, re.findall(r"(?m)^X\w+ .* (mirror_\w+)$", mirror)):
+        params = MIRRORS[name]
+        assert float(ratios[tag]) == params["out_units"] / params["diode_units"], name
+
+
+@pytest.mark.parametrize("volts", ["1m", "-1m"])
+def test_pair_reads_known_offset(tmp_path, volts):
+    text = (ROOT / "benches/pair.sp").read_text()
+    for tag in ("n4", "p4"):
+        text = with_known_offset(text, tag, volts)
+    found = simulate(runnable(text, tmp_path), tmp_path)
+
+    assert len(found["offset_mv"]) == len(found["offset_signed_mv"]) == len(PAIR_TAGS)
+    read = dict(zip(PAIR_TAGS, zip(found["offset_mv"], found["offset_signed_mv"])))
+
+    # A source that lifts the ina pin by 1 mV is balanced by v(ina)-v(inb) = -1 mV.
+    expected = -1.0 if volts == "1m" else 1.0
+    for tag in ("n4", "p4"):
+        magnitude, signed = read[tag]
+        assert magnitude == pytest.approx(1.0, rel=0.05), tag
+        assert signed == pytest.approx(expected, rel=0.05), tag
+    for tag in ("n20", "n24", "p20", "p40"):
+        assert abs(read[tag][1]) < 1e-3, tag
+
+
+@pytest.mark.parametrize("share", [0.01, -0.01])
+def test_mirror_reads_known_error(tmp_path, share):
+    text = (ROOT / "benches/mirror.sp").read_text()
+    params = dict(re.findall(r"(\w+)=(\d+)u", text))
+    for tag, ratio in (("n2", 2), ("p4", 4)):
+        text = with_known_error(text, tag, f"{share * ratio * int(params['iin_' + tag])}u")
+    found = simulate(runnable(text, tmp_path), tmp_path)
+
+    assert len(found["error_pct"]) == len(found["error_signed_pct"]) == len(MIRROR_TAGS)
+    read = dict(zip(MIRROR_TAGS, zip(found["error_pct"], found["error_signed_pct"])))
+
+    for tag in ("n2", "p4"):
+        magnitude, signed = read[tag]
+        assert magnitude == pytest.approx(1.0, rel=0.05), tag
+        assert signed == pytest.approx(100 * share, rel=0.05), tag
+    for tag in ("n1", "n4", "p1", "p2"):
+        assert abs(read[tag][1]) < 1e-3, tag
+
+
+def test_figures_refuse_garbled_values():
+    with pytest.raises(ValueError):
+        figures("offset_mv = \n")
+    with pytest.raises(ValueError):
+        figures("offset_mv = 1.2.3\n")
+    assert figures("pair n4: tail 0.2 V\noffset_mv = 0.5\n") == {"offset_mv": [0.5]}

@@ -1,0 +1,119 @@
+"""Schematic writer: parameter errors, fingers and dummies."""
+
+import re
+
+import pytest
+
+from lugworm import netlist
+from lugworm.cells import MIRRORS, PAIRS, PORTS
+
+PAIR = dict(flavour="n", w=1.0, l=0.35, units=2)
+MIRROR = dict(flavour="p", w=1.0, l=1.0, diode_units=1, out_units=2)
+
+
+def instances(text):
+    """(name, drain, gate, source, bulk, model, sizes) of every X line."""
+    return [line.split(maxsplit=6) for line in text.splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("kind, base, changes, message", [
+    ("pair", PAIR, {"l": 0.34}, "below the 0.35 um minimum"),
+    ("pair", PAIR, {"w": 0.41}, "below the 0.42 um minimum"),
+    ("mirror", MIRROR, {"l": 0.349}, "below the 0.35 um minimum"),
+    ("mirror", MIRROR, {"w": 0.419}, "below the 0.42 um minimum"),
+    ("pair", PAIR, {"units": 3}, "must be even"),
+    ("pair", PAIR, {"units": 1}, "must be even"),
+    ("mirror", MIRROR, {"out_units": 3}, "must be even"),
+    ("pair", PAIR, {"units": 0}, "positive whole number"),
+    ("pair", PAIR, {"units": -2}, "positive whole number"),
+    ("mirror", MIRROR, {"diode_units": 0}, "positive whole number"),
+    ("mirror", MIRROR, {"out_units": -2}, "positive whole number"),
+    ("pair", PAIR, {"w": 0}, "positive number"),
+    ("pair", PAIR, {"l": -0.5}, "positive number"),
+    ("pair", PAIR, {"w": float("nan")}, "positive number"),
+    ("pair", PAIR, {"w": "1.0"}, "positive number"),
+    ("pair", PAIR, {"units": 2.0}, "positive whole number"),
+    ("pair", PAIR, {"units": True}, "positive whole number"),
+    ("pair", PAIR, {"flavour": "x"}, "unknown flavour"),
+    ("pair", PAIR, {"flavour": "N"}, "unknown flavour"),
+    ("pair", PAIR, {"finger_count": 2}, "unknown parameters"),
+    ("mirror", PAIR, {}, "missing parameters"),
+    ("resistor", PAIR, {}, "unknown kind"),
+])
+def test_bad_parameters_are_refused(kind, base, changes, message):
+    with pytest.raises(ValueError, match=message):
+        netlist.write_schematic("cell", kind, {**base, **changes})
+
+
+def test_parameters_that_are_not_a_dict_are_refused():
+    with pytest.raises(ValueError, match="must be a dict"):
+        netlist.write_schematic("cell", "pair", None)
+
+
+def test_missing_parameter_is_refused():
+    params = dict(PAIR)
+    del params["l"]
+    with pytest.raises(ValueError, match=r"missing parameters \['l'\]"):
+        netlist.write_schematic("cell", "pair", params)
+
+
+@pytest.mark.parametrize("kind, params", [
+    ("pair", {**PAIR, "w": 0.42, "l": 0.35}),
+    ("mirror", {**MIRROR, "w": 0.42, "l": 0.35}),
+])
+def test_smallest_device_is_accepted(kind, params):
+    assert "w=0.42 l=0.35" in netlist.write_schematic("cell", kind, params)
+
+
+def test_pair_fingers_and_dummies():
+    text = netlist.write_schematic("pair_n_w20_l0p35", "pair", PAIRS["pair_n_w20_l0p35"])
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[1] == ".subckt pair_n_w20_l0p35 " + " ".join(PORTS["pair"])
+    assert lines[-1] == ".ends pair_n_w20_l0p35"
+    assert "m=" not in text
+
+    # units=4: ABBA ABBA, two fingers a unit, one dummy at each end
+    found = instances(text)
+    assert len(found) == 2 * 4 * 2 + 2
+    assert [re.sub(r"\d+$", "", name) for name, *_ in found] == (
+        ["XDUMMY"] + ["X" + letter for letter in "AABBBBAAAABBBBAA"] + ["XDUMMY"])
+    nets = {re.sub(r"\d+$", "", name): tuple(rest[:4]) for name, *rest in found}
+    assert nets == {"XA": ("outa", "ina", "tail", "bulk"), "XB": ("outb", "inb", "tail", "bulk"),
+                    "XDUMMY": ("tail", "bulk", "tail", "bulk")}
+    assert {tuple(rest[4:]) for _, *rest in found} == {("sky130_fd_pr__nfet_01v8_lvt", "w=2.5 l=0.35")}
+
+    # common centroid of A and B
+    positions = {letter: [i for i, (name, *_) in enumerate(found) if name.startswith("X" + letter)] for letter in "AB"}
+    assert sum(positions["A"]) / 8 == sum(positions["B"]) / 8
+
+
+def test_mirror_fingers_and_dummies():
+    text = netlist.write_schematic("mirror_p_r4_l2", "mirror", MIRRORS["mirror_p_r4_l2"])
+    assert text.splitlines()[1] == ".subckt mirror_p_r4_l2 " + " ".join(PORTS["mirror"])
+    assert "m=" not in text
+
+    # diode_units=1 at the centre, out_units=4 split 2 and 2
+    found = instances(text)
+    assert len(found) == 2 * (1 + 4) + 2
+    assert [re.sub(r"\d+$", "", name) for name, *_ in found] == (
+        ["XDUMMY"] + ["XO"] * 4 + ["XD"] * 2 + ["XO"] * 4 + ["XDUMMY"])
+    nets = {re.sub(r"\d+$", "", name): tuple(rest[:4]) for name, *rest in found}
+    assert nets == {"XD": ("in", "in", "src", "bulk"), "XO": ("out", "in", "src", "bulk"),
+                    "XDUMMY": ("src", "src", "src", "bulk")}
+    assert {tuple(rest[4:]) for _, *rest in found} == {("sky130_fd_pr__pfet_01v8_lvt", "w=2 l=2")}
+    assert len({name for name, *_ in found}) == len(found)
+
+
+def test_write_all(tmp_path):
+    written = netlist.write_all(tmp_path / "spice")
+    assert sorted(path.stem for path in written) == sorted([*PAIRS, *MIRRORS])
+    for path in written:
+        text = path.read_text()
+        assert text.count(".subckt") == 1 and text.count(".ends") == 1
+        assert re.search(rf"(?m)^\.subckt {path.stem} ", text)
+
+
+def test_command_line_needs_a_folder(capsys):
+    assert netlist.main([]) == 2
+    assert "usage" in capsys.readouterr().err
