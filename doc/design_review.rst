@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was examined once before any design work, with only the specification, the plan with its locked limits and the thesis to hand. It was read three times, and each reading hunted one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. That work was done by reading and hand calculation, with a few short ngspice runs on single kit devices. The plan's core numbers were recomputed and held, among them (R1+R2)C = 13.9 ns, the peak of 0.675 vdd, the alpha sensitivities and the trim coverage. The first seven rows of the table are the faults found then, and each fix is now part of the plan.
+
+A second set of four cases came later, again found by reading the plan and the specification without simulation. We ran the switch-overlap case in an ideal-element deck, ``benches/ideal/overlap.sp``, with ideal switches, comparators and integrators at n = 6, alpha = 0.25, (R1+R2)C = 13.9 ns and 1.5 V. Its period of 31.257 ns lies 0.003 % from the exact periodic solution (31.256 ns). The bias and lowest-alpha cases were worked by hand from the plan's numbers, and the sign case was checked against the bench convention. All four held for the plan and are the last four rows. Where a row's test belongs to a later step of the plan's order of work, the row names that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - With Cint as its only feedback the integrator in the loop bench has no DC operating point. An offset of 0.5 to 1.5 mV times 60 dB of gain puts the OTA output on a rail with the second stage in triode, the probe then sees a near single-pole loop, and the Cc/10 fault can still read 50 deg.
+     - High
+     - In the bench only, a sub-hertz servo on the source behind Rint holds the OTA output at its working ``vc``. The bench prints the settled ``vc``, fails when it lies outside the working window, and probes at both ends of the window.
+     - The probe on a two-pole macromodel of known margin, also with 5 mV of input offset, and the Cc/10 fault failing with ``vc`` inside the window. Both come with the OTA step.
+   * - Frequency figures are taken before the averaging loop settles (time constant about Rint Cint / 0.27, 1.9 us at tt and 2.9 us at ss and -40 C). An ``.ic`` from the solver cannot hold the final ``vc``, which moves 87 mV when the delay goes from 1.5 to 3.5 ns. Started 20 mV off, the frequency is still 0.9 % off at 2 us, and a short window biases the trim, supply and drift figures by about 0.5 % per ns of delay change.
+     - High
+     - Every trimmed-frequency deck needs two 1 us windows within 0.03 % or prints a failing figure at its time cap. It prints ``v(vca)`` at the start, because ngspice drops an ``.ic`` on a missing net without a message, and chains its search from the previous end state. Rint Cint is as small as the ripple allows.
+     - The ideal-element bench shows the settling time and the ripple effect (the sizing step). A unit case with a too-short window must fail, and an ss, -40 C ``freq`` run started 50 mV off must agree with a seeded run within 0.05 % (the whole-schematic step).
+   * - The comparator common-mode table left out the delay. The threshold sits below the peak by the slope times the comparator delay plus about 1 ns of latch and drivers, so ``vca`` spans 0.525 to 0.72 vdd and ``vcb`` 0.28 to 0.475 vdd. At ss, -40 C, 1.35 V and the lowest alpha, ``vca`` is 0.71 V and a 4/0.35 NMOS pair at 5 uA leaves its tail 90 mV (87 mV on the PMOS side), so the delay runs away.
+     - Medium
+     - The table is corrected, both pairs are about 20/0.35 (about 160 mV for the tail), and the delay budget (3.0 to 5.3 ns) comes from the pair headroom at the slowest crossing. The crossings include ss, -40 C, 1.35 V with res and cap high.
+     - A comparator delay sweep over 0.45 to 0.75 vdd of common mode at ss, -40 C and 1.35 V (the comparator and switch step), and the lowest-alpha crossing run of the last row (the crossings step).
+   * - The thesis's Rint correction was applied to the charge phase only. Rint returns to the OTA virtual ground at ``vref``, so its mean current is zero and Rint = 14.4 (R1+R2) moves the period by 0.02 %. The wrong correction moves the solved (R1+R2)C by 1.4 % and breaks the 1 % match of the sizing use case.
+     - Medium
+     - The solver models Rint to ``vref`` in both phases, and Rint is sized for settling and ripple only.
+     - The solver against the ideal-element bench at three alphas and at Rint of 14.4 and 3 times (R1+R2), within 0.1 % (the sizing step).
+   * - The matching rows cannot see layout faults. The kit has no gradient model, so a pair drawn AABB reads 0 mV like ABBA. A cell without MOS is extracted without resistance, so four extra ``li1`` squares in one branch of a resistor array (49 ohm, 1.9 % of a 2.59 kOhm unit) read 0.0 % against a 0.1 % limit.
+     - Medium
+     - The structure check also compares unit centroids and the interleave pattern with the generator's description, and the wiring resistance of matched branches where Magic extracts none. The pair and the mirror are extracted with ``rc`` parasitics.
+     - Two planted faults, two pair units swapped and an ``li1`` jumper in one branch, must each fail the structure check (the remaining-primitives step).
+   * - PMOS switches leak when hot. At Vsd = 0.8 V and L = 0.35 um, ``pfet_01v8_lvt`` leaks 60 nA/um at tt and 125 C and 296 nA/um at ff and 125 C, against 0.15 nA/um for the NMOS. A plain 28 um S1b puts 1.7 uA into R2b (57.9 kOhm), lifts the charge asymptote by 97 mV and moves the frequency by -6 % at tt and -31 % at ff, against the 3 % drift limit. The range switches and trim trees leak the same way.
+     - High
+     - Every switch on the timing path or the reference keeps its off current at ff and 125 C times the resistance it feeds below 3 mV. S1b and every PMOS like it is a T-switch whose middle node is held at ``vss`` while off, the trim trees use L of at least 1 um, no timing node floats, and S1 is sized for the drift of its resistance.
+     - The drift row at tt and at the hot corners (the whole-schematic step), the trim row of the crossings (the crossings step), and a hand check of the extracted S1b off current at ff and 125 C times R2b against the drift bench's shift at 125 C (the whole-layout step).
+   * - The CI time budget did not close. Counting runs, the oscillator part of the short form took 44 to 73 min against its 40 min slot, and CI 60 to 89 min against 60, at 10 us per transient and 0.33 s per period for a 490-MOSFET stand-in deck (0.6 s with ``reltol=1e-4``).
+     - High
+     - The mismatch row uses a search-only ``trim`` bench (changed in the locked limits). The search is chained and takes at most three runs from a predicted code, a run outside the trim span stops at once, the jitter bench is bounded to 100 periods, and Rint Cint is chosen for fast settling. The budget is kept as runs times measured cost.
+     - A timed run of the short-form oscillator configuration on 8 cores, summing the per-run times in signoff's logs against 40 min, on the first whole layout (the whole-layout step) and again at every landing that changes a bench.
+   * - The plan turns every PMOS switch on before the NMOS turns off, so with an overlap d each side charges for T/2 - d and discharges for T/2 + d, which the loop cannot absorb. In the ideal-element deck the period grows by 6.40 d (+2.05 % at 0.1 ns, +6.06 % at 0.3 ns), as predicted from the mean condition. A 25 % change of a 0.3 ns overlap over supply uses the whole 1.5 % supply row, and the 1 % drift margin allows about 50 ps.
+     - High
+     - S1a and S1b switch on the same edge of ``ssc``, and S2a and S2b overlap their S1 on both edges. In the deck this moves the period by 0.001 % at 0.3 ns of S2 overlap, and by less than 0.001 % with S1a 0.2 ns late inside that overlap. What remains is the on-time error of each S1 (turn-off minus turn-on delay from ``ssc``), which moves the period by 3.2 d per switch (+1.03 % at 0.1 ns on S1a alone). A gap between S2 off and S1 on costs about 0.8 % per ns. The switches and the latch are not built yet.
+     - The ideal-element deck for the rule. The change of S1 on-time over 1.35 to 1.65 V and -40 to 125 C on the switch drivers (the comparator and switch step), then the supply-shift and drift rows.
+   * - The pair offset, mirror error, trim error, drift and supply-shift rows have only a max, so a signed figure of -2 mV or -4 % would meet them. Printing magnitudes instead makes the spread of a figure with a mean near zero read 0.60 of its true sigma.
+     - Medium
+     - ``signoff`` fails a figure that meets a lone max only by being negative. The pair and mirror benches print magnitudes for the gated rows (``offset_mv``, ``error_pct``) and separate signed figures for the mismatch spread (``offset_signed_mv``, ``error_signed_pct``). The spread rows of the locked limits read the magnitudes, so the datasheet must take its sigma from the signed figures.
+     - ``tests/test_benches.py``, signed 1 mV case.
+   * - The phase margin row is meant to cover the supply dependence of the internal bias, but the loop bench holds only the OTAs and the comparator inputs. A current of about (vdd - Vgs)/R rises from 0.95/R at tt and 1.5 V to 1.5/R at ff and 1.65 V with resistors 20 % low, 1.58 times. With gm of the input pair following I and gm of the second stage following sqrt(I), unity gain moves 1.26 times closer to the second pole, and in a two-pole estimate 55 deg at nominal bias becomes 48.7 deg (51.9 deg if the input pair is in moderate inversion, gm following I to the power 0.75).
+     - Medium
+     - The loop bench biases both OTAs from the extracted bias generator at the same supply, temperature and passive corner. The OTAs, the bias generator and the loop bench are not built yet.
+     - The phase margin row on that bench (the OTA step).
+   * - No row runs the lowest-alpha code. The fine trim spans 0.886 to 1.135 of the typical frequency (alpha 0.264 to 0.236), and four ranges 17.4 % apart reach 0.70 to 1.45. RC 30 % high then trims near alpha 0.248 and RC 23 % low near 0.253, but RC 4 to 5 % high reaches 32 MHz at alpha 0.236 to 0.237 in one range or 0.254 to 0.255 in the next, and a trim at 27 C and 1.5 V may keep the first. The peak of ``vosca`` there is 0.629 vdd against 0.669 and 0.685 vdd, 54 and 76 mV lower at 1.35 V, so a comparator whose tail needs 180 mV passes every row at the searched codes, yet has only the plan's 160 mV at the lowest code, where its delay runs away.
+     - Medium
+     - The crossings force the lowest-alpha code in each range at ss, -40 C and 1.35 V, and fail when the period departs from the solver's value for that code. The crossings run is not built yet.
+     - That crossing run (the crossings step).
