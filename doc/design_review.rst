@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was examined once before any design work, with only the specification, the plan with its locked limits and the thesis to hand. It was read three times, and each reading hunted one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. That work was done by reading and hand calculation, with a few short ngspice runs on single kit devices. The plan's core numbers were recomputed and held, among them (R1+R2)C = 13.9 ns, the peak of 0.675 vdd, the alpha sensitivities and the trim coverage. The first seven rows of the table are the faults found then, and each fix is now part of the plan.
+Before any design work the plan was taken apart by three readers who had no part in it and had only the specification, the plan with its locked limits and the thesis. Each hunted one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. They worked from hand calculations and a few short ngspice runs on single kit devices. The plan's core numbers were recomputed and held, among them (R1+R2)C = 13.9 ns, the peak of 0.675 vdd, the alpha sensitivities and the trim coverage. The first seven rows of the table are the faults found then, and each fix is now part of the plan.
 
-A second set of four cases came later, again found by reading the plan and the specification without simulation. We ran the switch-overlap case in an ideal-element deck, ``benches/ideal/overlap.sp``, with ideal switches, comparators and integrators at n = 6, alpha = 0.25, (R1+R2)C = 13.9 ns and 1.5 V. Its period of 31.257 ns lies 0.003 % from the exact periodic solution (31.256 ns). The bias and lowest-alpha cases were worked by hand from the plan's numbers, and the sign case was checked against the bench convention. All four held for the plan and are the last four rows. Where a row's test belongs to a later step of the plan's order of work, the row names that step.
+A second set of four cases came later, again found by reading the plan and the specification. We ran the switch-overlap case in an ideal-element deck, ``benches/ideal/overlap.sp`` (ideal switches, comparators and integrators at n = 6, alpha = 0.25, (R1+R2)C = 13.9 ns and 1.5 V), whose period of 31.257 ns lies 0.003 % from the periodic steady-state solution. The bias and lowest-alpha cases were checked with hand calculations from the plan's numbers, and the sign case against the bench convention. All four held for the plan and are rows 8 to 11. Where a row's test belongs to a later step of the plan's order of work, the row names that step.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,26 @@ A second set of four cases came later, again found by reading the plan and the s
      - Medium
      - The crossings force the lowest-alpha code in each range at ss, -40 C and 1.35 V, and fail when the period departs from the solver's value for that code. The crossings run is not built yet.
      - That crossing run (the crossings step).
+
+The switching-order change (see the changes to the plan) went through a fault hunt of its own, by a reader who had only the specification, the plan with the change and the overlap deck. It reproduced the deck's figures and confirmed that a skew between S1a and S1b does nothing (-0.0003 % for 0.2 ns) and that S2 overlap stays harmless with real S1 devices (-0.014 % at 0.3 ns). It then replaced S1a by a 24/0.35 ``nfet_01v8_lvt`` and S1b by a 56/0.35 ``pfet_01v8_lvt`` T-switch, with ideal elements elsewhere, and found the three faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The on-time error of a real S1 is set by the channel charge it injects into the node between R1 and R2 at turn-off, not by its gate edge. At tt and 1.5 V the errors were 0.44 to 0.49 ns (S1a) and 0.79 to 1.04 ns (S1b) over -40 to 125 C, a change of 58 and 248 ps against the 20 ps line, and the oscillator spanned 2.07 % in frequency from the switches alone (2.65 % at ss). Over 1.35 to 1.65 V it moved -0.68 % and +0.60 %.
+     - High
+     - The 20 ps line stands and is held by a device-level on-time bench of each S1, with its extracted node capacitance and real T-switch, over temperature, supply and process. The levers (S1 size against its resistance, the T-switch shunt, a deliberate node capacitance, the impedance of R1 and R2) are for the switch step. No fix was found that works in every case yet, so the case is open.
+     - The on-time bench with a limit per switch, and the drift and supply rows on the schematic with real switches (the comparator and switch step).
+   * - The change's sharp-edge rule has the wrong form and corner. For a linear ramp the on-time change is 2.5 times the 10 to 90 % edge time times the change of the switching threshold as a share of the supply, and a two-stage buffer at ss and 1.35 V into 300 fF is slowest hot (129 to 199 ps fall from -40 to 125 C). Sharper edges do not help, because injection dominates: 10 ps edges gave a 3.73 % span.
+     - Medium
+     - The edge rule no longer controls this term; the on-time bench does. Any edge check that stays is made at ss, 125 C and 1.35 V.
+     - A buffer edge run at ss, -40 and 125 C and 1.35 V with the extracted load (the comparator and switch step).
+   * - Real switches move the absolute period. With 100 ps edges the ideal deck gives 31.42 ns, real S1 devices 36.79 ns (+17 %) and 41.94 ns (+34 %) with 20 fF on each node between R1 and R2. At the slow passive corner that is 0.66 and 0.58 of 32 MHz, below the 0.70 floor of the trim coverage.
+     - Medium
+     - The sizing solver takes the S1 on-time error into account when it centres the period, and the coarse range is derived again from a schematic run with real switches.
+     - A trim-coverage run at the slow passive corner with real switches (the whole-schematic step).

@@ -34,7 +34,14 @@ about 0.8 % per ns.
 
 The drift budget gains one line within its margin. The on-time error of S1a and of S1b may
 change by at most 20 ps each over -40 to 125 C at 1.5 V, and the same over 1.35 to 1.65 V,
-which is about 0.2 % of the period each. The edge of ``sd1`` at both switch gates is
-therefore sharp (10 to 90 % in under 100 ps at ss, -40 C and 1.35 V with the extracted
-load), because the on-time error is the edge time times the change of the switching
-threshold as a share of the supply.
+which is about 0.2 % of the period each. With real switches that error is set mostly by the
+channel charge that S1 injects into the node between R1 and R2 when it turns off, not by the
+edge of ``sd1``. A first run with a 24/0.35 NMOS for S1a and a 56/0.35 T-switch for S1b, and
+ideal elements elsewhere, gave on-time errors of 0.44 to 0.49 ns and 0.79 to 1.04 ns over
+-40 to 125 C at tt and 1.5 V, so a change of 58 and 248 ps, and a frequency span of 2.07 %
+from the switches alone. The limit therefore stands, and it is held by a device-level
+on-time bench of each S1 with its extracted node capacitance and its real T-switch, over
+temperature, supply and process. The levers are the width and length of S1 against its
+resistance, the shunt device of the T-switch, a deliberate capacitance on the node between
+R1 and R2, and the impedance of R1 and R2. The sizing solver takes the on-time error into
+account when it centres the period, because the same run moved the period by 17 %.
