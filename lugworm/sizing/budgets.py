@@ -1,0 +1,348 @@
+"""Comparator headroom, loop delay and switch leakage budgets from the kit's device models."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parents[2] / "benches" / "budget"
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TIMEOUT_S = 300
+
+# The kit's sf section holds the fast NMOS and the slow PMOS, and fs the reverse, so the
+# slow corner of each pair's own device is ss, fs (NMOS) or sf (PMOS).
+HEADROOM_CORNERS = (("ss", -40), ("fs", -40), ("sf", -40), ("tt", 27), ("ff", 125))
+LEAKAGE_CORNERS = (("tt", 27), ("tt", 125), ("ff", 125), ("sf", 125), ("fs", 125))
+HEADROOM_VDD = 1.35
+LEAKAGE_VDD = 1.5
+
+PAIRS = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
+TAILS = tuple(f"t{flavour}{width}_{tail}" for flavour in "np" for width in (2, 5, 10, 20, 40) for tail in (5, 10))
+LEVELS_MV = tuple(range(50, 351, 25))
+PLAIN = tuple(f"{flavour}_l{length}_{vds}" for flavour in "np" for length in ("0p35", "0p5", "1")
+              for vds in ("0v8", "0v4"))
+
+# timing node, from the first-cut sizing
+PERIOD_NS = 31.25
+PEAK_SHARE = 0.675
+SLOPE_SHARE_PER_NS = 0.035 / 1.5
+LOWEST_THRESHOLD_SHARE = 0.525
+LATCH_AND_DRIVERS_NS = 1.0
+
+# The lowest threshold of the plan's window is the lowest peak less the slope over T/8.
+LOWEST_PEAK_SHARE = LOWEST_THRESHOLD_SHARE + SLOPE_SHARE_PER_NS * PERIOD_NS / 8
+
+LEAKAGE_LIMIT_V = 3e-3
+R2B_OHM = 57.9e3
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
+FAILURE = re.compile(r"^\s*(Error|.*\bfailed!|Warning from checkvalid|.*\bnot found\b)", re.IGNORECASE)
+
+
+class BudgetError(Exception):
+    pass
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BudgetError("PDK_ROOT is not set")
+    path = Path(root, LIBRARY)
+    if not path.is_file():
+        raise BudgetError(f"no model library at {path}")
+    return path
+
+
+def runnable(deck_text, process, temp_c, vdd=None, models=None):
+    """The deck with the kit's corner and the temperature after its title, and vdd if given."""
+    if process not in PROCESSES:
+        raise BudgetError(f"unknown process corner {process!r}, expected one of {PROCESSES}")
+    if "\n" not in deck_text or not deck_text.split("\n", 1)[0].strip():
+        raise BudgetError("the deck has no title line")
+    if ".control" not in deck_text:
+        raise BudgetError("the deck has no .control section")
+
+    if vdd is not None:
+        deck_text, count = re.subn(r"(?m)^\.param vdd = \S+$", f".param vdd = {vdd:g}", deck_text)
+        if count != 1:
+            raise BudgetError(f"expected one '.param vdd = ...' line in the deck, found {count}")
+
+    title, body = deck_text.split("\n", 1)
+    models = models or library()
+    return "\n".join([title, f'.lib "{models}" {process}', f".temp {temp_c:g}", body])
+
+
+def parse_figures(log):
+    """Every 'name = number' line of an ngspice log; a failed step or an unreadable value fails."""
+    figures = {}
+    for line in log.splitlines():
+        if FAILURE.match(line):
+            raise BudgetError(f"ngspice reported a failure: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match[1], match[2]
+        try:
+            value = float(text)
+        except ValueError:
+            raise BudgetError(f"figure {name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BudgetError(f"figure {name} is not finite: {text}")
+        if name in figures:
+            raise BudgetError(f"figure {name} is printed twice")
+        figures[name] = value
+    if not figures:
+        raise BudgetError("the log holds no figures")
+    return figures
+
+
+def require(figures, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BudgetError(f"missing figures: {', '.join(missing[:8])}" + (" ..." if len(missing) > 8 else ""))
+
+
+def simulate(deck, process, temp_c, folder, vdd=None):
+    """One ngspice run of a budget deck at a corner; returns its figures."""
+    if shutil.which("ngspice") is None:
+        raise BudgetError("ngspice is not on PATH")
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BudgetError(f"no deck at {deck}")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text(runnable(deck.read_text(), process, temp_c, vdd))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BudgetError(f"ngspice ran out of time ({TIMEOUT_S} s) on {deck.name} at {process} {temp_c} C")
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise BudgetError(f"ngspice exited with {result.returncode} on {deck.name} at {process} {temp_c} C")
+
+    figures = parse_figures(log)
+    require(figures, ["temp_c", "vdd"])
+    if abs(figures["temp_c"] - temp_c) > 1e-6:
+        raise BudgetError(f"the run was at {figures['temp_c']} C, not {temp_c} C")
+    if vdd is not None and abs(figures["vdd"] - vdd) > 1e-9:
+        raise BudgetError(f"the run was at {figures['vdd']} V, not {vdd} V")
+    return figures
+
+
+def headroom_names():
+    names = [f"vmin_{tag}" for tag in TAILS] + [f"vdsat_{tag}" for tag in TAILS]
+    for tag in PAIRS:
+        names += [f"tail_{tag}_edge", f"tail_{tag}_low", f"vgs_{tag}_edge", f"vgs_{tag}_low"]
+        names += [f"rail_{tag}_h{level:03d}" for level in LEVELS_MV]
+    return names
+
+
+def leakage_names():
+    names = [f"ioff_{tag}_na_um" for tag in PLAIN]
+    names += ["w_switch_um", "plain_na", "plain_junction_na", "tee_na", "tee_junction_na", "tee_mid_mv"]
+    names += [f"trim_{flavour}_{node}_pa" for flavour in "pn" for node in ("vrefa", "vrefb")]
+    return names
+
+
+# worst-of picks
+
+def worst(values, pick=max):
+    """The corner whose value is worst, and the value; values maps corner to number."""
+    if not values:
+        raise BudgetError("nothing to pick a worst from")
+    for corner, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BudgetError(f"{corner}: {value!r} is not a number")
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+# comparator headroom and delay
+
+def rail_at(figures, pair, headroom):
+    """The gate's distance from the pair's rail that leaves the tail a given headroom."""
+    points = [(level / 1000, figures[f"rail_{pair}_h{level:03d}"]) for level in LEVELS_MV]
+    if not points[0][0] <= headroom <= points[-1][0]:
+        raise BudgetError(f"{pair}: headroom {headroom:.3f} V is outside the deck's "
+                          f"{points[0][0]:.3f} to {points[-1][0]:.3f} V")
+    for (low, rail_low), (high, rail_high) in zip(points, points[1:]):
+        if low <= headroom <= high:
+            return rail_low + (rail_high - rail_low) * (headroom - low) / (high - low)
+
+
+def slope_v_per_ns(vdd):
+    return SLOPE_SHARE_PER_NS * vdd
+
+
+def largest_delay_ns(peak, rail, slope):
+    """Total loop delay that still leaves the gate at rail: the peak less slope times delay."""
+    if slope <= 0:
+        raise BudgetError(f"slope {slope} V/ns must be positive")
+    return (peak - rail) / slope
+
+
+def delay_budget(results, pair, tail, vdd=HEADROOM_VDD, peak_share=LOWEST_PEAK_SHARE):
+    """Largest total delay at each corner for one pair on one tail; results maps corner to figures."""
+    delays = {}
+    for corner, figures in results.items():
+        rail = rail_at(figures, pair, figures[f"vmin_{tail}"])
+        delays[corner] = largest_delay_ns(peak_share * vdd, rail, slope_v_per_ns(vdd))
+    return delays
+
+
+def margins(results, pair, tail, case="edge"):
+    """Tail voltage left above the tail's knee at each corner, at one threshold case."""
+    return {corner: figures[f"tail_{pair}_{case}"] - figures[f"vmin_{tail}"]
+            for corner, figures in results.items()}
+
+
+# leakage line
+
+def line_drop(current, resistance):
+    """Voltage that an off current sets up across the resistance it feeds, either sign."""
+    if resistance <= 0:
+        raise BudgetError(f"resistance {resistance} must be positive")
+    return abs(current) * resistance
+
+
+def meets_line(current, resistance, limit=LEAKAGE_LIMIT_V):
+    return line_drop(current, resistance) <= limit
+
+
+def largest_width_um(current_per_um, resistance, limit=LEAKAGE_LIMIT_V):
+    if current_per_um == 0:
+        raise BudgetError("no off current to size against")
+    return limit / line_drop(current_per_um, resistance)
+
+
+# reports
+
+def corner_name(corner):
+    process, temp_c = corner
+    return f"{process} {temp_c:g} C"
+
+
+def run_corners(deck, corners, folder, vdd, names):
+    results = {}
+    for process, temp_c in corners:
+        run_folder = Path(folder) / f"{deck.stem}_{process}_{temp_c:g}".replace("-", "m")
+        figures = simulate(deck, process, temp_c, run_folder, vdd)
+        require(figures, names)
+        results[(process, temp_c)] = figures
+    return results
+
+
+def headroom_report(results, vdd=HEADROOM_VDD):
+    corners = list(results)
+    lines = [f"Pair headroom at {vdd:g} V, tail voltage left and Vgs per device (V)", ""]
+    lines.append("| pair | case | " + " | ".join(corner_name(corner) for corner in corners) + " |")
+    lines.append("|---|---|" + "---|" * len(corners))
+    for pair in PAIRS:
+        for case in ("edge", "low"):
+            cells = [f"{results[c][f'tail_{pair}_{case}']:.3f} / {results[c][f'vgs_{pair}_{case}']:.3f}"
+                     for c in corners]
+            lines.append(f"| {pair} | {case} | " + " | ".join(cells) + " |")
+
+    lines += ["", "Tail knee (5 % below its saturation line) and BSIM vdsat (V)", ""]
+    lines.append("| tail | " + " | ".join(corner_name(corner) for corner in corners) + " |")
+    lines.append("|---|" + "---|" * len(corners))
+    for tail in TAILS:
+        cells = [f"{results[c][f'vmin_{tail}']:.3f} / {results[c][f'vdsat_{tail}']:.3f}" for c in corners]
+        lines.append(f"| {tail} | " + " | ".join(cells) + " |")
+
+    lines += ["", f"Tail margin above its knee (V), worst corner, at rail {results[corners[0]]['rail_edge']:.3f} "
+              f"and {results[corners[0]]['rail_low']:.3f} V", ""]
+    lines.append("| pair | tail | edge | corner | low | corner |")
+    lines.append("|---|---|---|---|---|---|")
+    for pair, tail in pairings():
+        edge_corner, edge = worst(margins(results, pair, tail, "edge"), pick=min)
+        low_corner, low = worst(margins(results, pair, tail, "low"), pick=min)
+        lines.append(f"| {pair} | {tail} | {edge:.3f} | {corner_name(edge_corner)} | {low:.3f} | "
+                     f"{corner_name(low_corner)} |")
+
+    lines += ["", f"Largest total delay (ns), slope {1000 * slope_v_per_ns(vdd):.1f} mV/ns, peak "
+              f"{LOWEST_PEAK_SHARE:.3f} vdd (lowest alpha) and {PEAK_SHARE} vdd (alpha 0.25), worst corner", ""]
+    lines.append("| pair | tail | ss -40 C | corner | lowest alpha | comparator share | alpha 0.25 |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for pair, tail in pairings():
+        try:
+            lowest = delay_budget(results, pair, tail, vdd, LOWEST_PEAK_SHARE)
+            nominal = delay_budget(results, pair, tail, vdd, PEAK_SHARE)
+        except BudgetError as error:
+            lines.append(f"| {pair} | {tail} | {error} | | | | |")
+            continue
+        slow = f"{lowest[('ss', -40)]:.2f}" if ("ss", -40) in lowest else "-"
+        corner, delay = worst(lowest, pick=min)
+        lines.append(f"| {pair} | {tail} | {slow} | {corner_name(corner)} | {delay:.2f} | "
+                     f"{delay - LATCH_AND_DRIVERS_NS:.2f} | {worst(nominal, pick=min)[1]:.2f} |")
+    return "\n".join(lines)
+
+
+def pairings():
+    for pair in PAIRS:
+        current = pair.split("_")[1]
+        for width in (10, 20, 40):
+            yield pair, f"t{pair[0]}{width}_{current}"
+
+
+def leakage_report(results):
+    corners = list(results)
+    header = "| figure | " + " | ".join(corner_name(corner) for corner in corners) + " |"
+    rule = "|---|" + "---|" * len(corners)
+    lines = ["Off current per um of width, channel only (nA/um)", "", header, rule]
+    for tag in PLAIN:
+        lines.append(f"| {tag} | " + " | ".join(f"{results[c][f'ioff_{tag}_na_um']:.4g}" for c in corners) + " |")
+
+    lines += ["", f"S1b into R2b = {R2B_OHM / 1e3:g} kOhm, current into the far node (nA) and drop (mV)", "",
+              header, rule]
+    for name in ("plain_na", "plain_junction_na", "tee_na", "tee_junction_na"):
+        cells = [f"{results[c][name]:.4g} / {1e3 * line_drop(results[c][name] * 1e-9, R2B_OHM):.3g}"
+                 for c in corners]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines.append("| tee_mid_mv | " + " | ".join(f"{results[c]['tee_mid_mv']:.3g}" for c in corners) + " |")
+
+    lines += ["", "Largest width meeting the line into R2b (um)", "", header, rule]
+    for name in ("plain_na", "plain_junction_na", "tee_na", "tee_junction_na"):
+        cells = [f"{largest_width_um(results[c][name] * 1e-9 / results[c]['w_switch_um'], R2B_OHM):.3g}"
+                 for c in corners]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    lines += ["", "Trim-tree half of 1/1 um, off, current into the reference node (pA)", "", header, rule]
+    for name in ("trim_p_vrefa_pa", "trim_p_vrefb_pa", "trim_n_vrefa_pa", "trim_n_vrefb_pa"):
+        lines.append(f"| {name} | " + " | ".join(f"{results[c][name]:.4g}" for c in corners) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("budget", choices=("headroom", "leakage"))
+    parser.add_argument("folder", type=Path, help="run folder")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.budget == "headroom":
+            results = run_corners(DECKS / "headroom.sp", HEADROOM_CORNERS, args.folder, HEADROOM_VDD,
+                                  headroom_names())
+            print(headroom_report(results))
+        else:
+            results = run_corners(DECKS / "leakage.sp", LEAKAGE_CORNERS, args.folder, LEAKAGE_VDD,
+                                  leakage_names())
+            print(leakage_report(results))
+    except BudgetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

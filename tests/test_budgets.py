@@ -1,0 +1,185 @@
+"""Headroom, delay and leakage budgets: limits, worst-of picks and failing runs."""
+
+from pathlib import Path
+
+import pytest
+
+from lugworm.sizing import budgets
+from lugworm.sizing.budgets import BudgetError
+
+CASES = Path(__file__).with_name("cases") / "budgets"
+LIMIT_CURRENT = budgets.LEAKAGE_LIMIT_V / budgets.R2B_OHM
+
+
+def pair_figures(vgs, knee, pair="n20_10", tail="tn10_10", gain=0.84):
+    """Figures of one pair whose tail voltage rises by gain per volt of gate, and one tail knee."""
+    figures = {f"vmin_{tail}": knee}
+    for level in budgets.LEVELS_MV:
+        figures[f"rail_{pair}_h{level:03d}"] = vgs + level / 1000 / gain
+    edge = 0.525 * budgets.HEADROOM_VDD
+    figures[f"tail_{pair}_edge"] = gain * (edge - vgs)
+    figures[f"tail_{pair}_low"] = gain * (0.66 - vgs)
+    return figures
+
+
+# leakage line
+
+def test_line_just_past_the_limit_fails():
+    assert budgets.meets_line(0.999 * LIMIT_CURRENT, budgets.R2B_OHM)
+    assert not budgets.meets_line(1.001 * LIMIT_CURRENT, budgets.R2B_OHM)
+    assert not budgets.meets_line(-1.001 * LIMIT_CURRENT, budgets.R2B_OHM)
+
+
+def test_largest_width_just_past_the_limit_fails():
+    per_um = 296e-9
+    width = budgets.largest_width_um(per_um, budgets.R2B_OHM)
+    assert width == pytest.approx(0.175, abs=0.001)
+    assert budgets.meets_line(0.999 * width * per_um, budgets.R2B_OHM)
+    assert not budgets.meets_line(1.001 * width * per_um, budgets.R2B_OHM)
+
+
+def test_line_refuses_bad_inputs():
+    with pytest.raises(BudgetError):
+        budgets.line_drop(1e-9, 0)
+    with pytest.raises(BudgetError):
+        budgets.largest_width_um(0, budgets.R2B_OHM)
+
+
+# headroom and delay
+
+def test_delay_just_past_the_largest_leaves_the_gate_too_low():
+    peak, rail, slope = 0.832, 0.700, 0.0315
+    delay = budgets.largest_delay_ns(peak, rail, slope)
+    assert peak - slope * delay == pytest.approx(rail)
+    assert peak - slope * 0.999 * delay > rail
+    assert peak - slope * 1.001 * delay < rail
+    with pytest.raises(BudgetError):
+        budgets.largest_delay_ns(peak, rail, 0)
+
+
+def test_rail_at_interpolates_and_refuses_past_the_grid():
+    figures = pair_figures(vgs=0.55, knee=0.1)
+    assert budgets.rail_at(figures, "n20_10", 0.1125) == pytest.approx(0.55 + 0.1125 / 0.84)
+    assert budgets.rail_at(figures, "n20_10", 0.350) == pytest.approx(0.55 + 0.35 / 0.84)
+    with pytest.raises(BudgetError):
+        budgets.rail_at(figures, "n20_10", 0.351)
+    with pytest.raises(BudgetError):
+        budgets.rail_at(figures, "n20_10", 0.049)
+
+
+@pytest.mark.parametrize("offset", [0.001, -0.001])
+def test_margin_just_past_the_knee_is_negative(offset):
+    figures = pair_figures(vgs=0.55, knee=0.0)
+    figures["vmin_tn10_10"] = figures["tail_n20_10_edge"] - offset
+    margin = budgets.margins({("ss", -40): figures}, "n20_10", "tn10_10")[("ss", -40)]
+    assert margin == pytest.approx(offset)
+    assert (margin > 0) == (offset > 0)
+
+
+@pytest.mark.parametrize("order", [("ss", "fs"), ("fs", "ss")])
+def test_delay_budget_picks_the_slower_corner_in_either_order(order):
+    figures = {"ss": pair_figures(vgs=0.571, knee=0.101), "fs": pair_figures(vgs=0.582, knee=0.101)}
+    results = {(process, -40): figures[process] for process in order}
+    delays = budgets.delay_budget(results, "n20_10", "tn10_10")
+    corner, delay = budgets.worst(delays, pick=min)
+    assert corner == ("fs", -40)
+    assert delay < delays[("ss", -40)]
+
+
+# worst-of picks
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_picks_in_either_order(values):
+    assert budgets.worst(values) == ("b", 2.0)
+    assert budgets.worst(values, pick=min) == ("a", 1.0)
+
+
+def test_worst_refuses_empty_and_non_numbers():
+    with pytest.raises(BudgetError):
+        budgets.worst({})
+    with pytest.raises(BudgetError):
+        budgets.worst({"a": 1.0, "b": float("nan")})
+    with pytest.raises(BudgetError):
+        budgets.worst({"a": 1.0, "b": None})
+
+
+# ngspice output
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Circuit: a deck\nNote: no figures here\n",
+    "tee_na = \n",
+    "tee_na = 1.2.3\n",
+    "tee_na = nan\n",
+    "tee_na = 1\ntee_na = 2\n",
+    "tee_na = 1\n meas dc crossing when v(a)=2 failed!\n",
+    "Error: no such vector leak\ntee_na = 1\n",
+])
+def test_garbled_output_fails(log):
+    with pytest.raises(BudgetError):
+        budgets.parse_figures(log)
+
+
+def test_figures_read_padded_measurements():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nvmin_tn10_10        =  1.012947e-01\nvdd = 1.35\n"
+    assert budgets.parse_figures(log) == {"vmin_tn10_10": 0.1012947, "vdd": 1.35}
+
+
+def test_missing_figures_fail():
+    with pytest.raises(BudgetError):
+        budgets.require({"temp_c": 27.0}, ["temp_c", "vdd"])
+
+
+def test_runnable_refuses_a_bad_deck_or_corner():
+    deck = "title\n.param vdd = 1.5\n.control\n.endc\n"
+    models = Path("models.spice")
+    text = budgets.runnable(deck, "fs", -40, 1.35, models)
+    assert text.splitlines()[1:4] == ['.lib "models.spice" fs', ".temp -40", ".param vdd = 1.35"]
+    with pytest.raises(BudgetError):
+        budgets.runnable(deck, "st", 27, None, models)
+    with pytest.raises(BudgetError):
+        budgets.runnable("\n" + deck, "tt", 27, None, models)
+    with pytest.raises(BudgetError):
+        budgets.runnable(deck.replace(".control\n.endc\n", ""), "tt", 27, None, models)
+    with pytest.raises(BudgetError):
+        budgets.runnable(deck.replace(".param vdd = 1.5\n", ""), "tt", 27, 1.35, models)
+    with pytest.raises(BudgetError):
+        budgets.runnable(deck + ".param vdd = 1.6\n", "tt", 27, 1.35, models)
+
+
+def test_missing_models_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BudgetError):
+        budgets.library()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BudgetError):
+        budgets.library()
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BudgetError, match="ngspice"):
+        budgets.simulate(budgets.DECKS / "leakage.sp", "tt", 27, tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BudgetError):
+        budgets.simulate(tmp_path / "absent.sp", "tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("deck, reason", [
+    ("failed_measure.sp", "failed!"),
+    ("wrong_temperature.sp", "not 27 C"),
+    ("without_figures.sp", "no figures"),
+])
+def test_failing_runs_fail(tmp_path, deck, reason):
+    with pytest.raises(BudgetError, match=reason):
+        budgets.simulate(CASES / deck, "tt", 27, tmp_path)
+
+
+def test_leakage_deck_at_tt(tmp_path):
+    figures = budgets.simulate(budgets.DECKS / "leakage.sp", "tt", 27, tmp_path, vdd=1.5)
+    budgets.require(figures, budgets.leakage_names())
+    assert figures["ioff_p_l0p35_0v8_na_um"] == pytest.approx(0.5, rel=0.1)
+    assert figures["ioff_p_l1_0v8_na_um"] < figures["ioff_p_l0p5_0v8_na_um"] < figures["ioff_p_l0p35_0v8_na_um"]
+    assert abs(figures["tee_na"]) < 1e-3 * figures["plain_na"]
