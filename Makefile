@@ -16,6 +16,8 @@ all: .venv/stamp
 # Every step must exit 0. pytest's exit 5 (no tests collected) stops make like any other failure.
 check: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m lugworm.sizing.ideal build/sizing/ideal
+	$(PYTHON) -m lugworm.sizing.tc build/sizing/tc --card-tc
 	signoff extract signoff/primitives.toml
 	$(PYTHON) -m lugworm.checks.devices build/spice/*.spice
 	$(PYTHON) -m lugworm.checks.devices --extracted build/extracted/*.spice

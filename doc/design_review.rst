@@ -20,7 +20,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - Frequency figures are taken before the averaging loop settles (time constant about Rint Cint / 0.27, 1.9 us at tt and 2.9 us at ss and -40 C). An ``.ic`` from the solver cannot hold the final ``vc``, which moves 87 mV when the delay goes from 1.5 to 3.5 ns. Started 20 mV off, the frequency is still 0.9 % off at 2 us, and a short window biases the trim, supply and drift figures by about 0.5 % per ns of delay change.
      - High
      - Every trimmed-frequency deck needs two 1 us windows within 0.03 % or prints a failing figure at its time cap. It prints ``v(vca)`` at the start, because ngspice drops an ``.ic`` on a missing net without a message, and chains its search from the previous end state. Rint Cint is as small as the ripple allows.
-     - The ideal-element bench shows the settling time and the ripple effect (the sizing step). A unit case with a too-short window must fail, and an ss, -40 C ``freq`` run started 50 mV off must agree with a seeded run within 0.05 % (the whole-schematic step).
+     - The ideal-element benches show the settling time and the ripple (``python -m lugworm.sizing.ideal``, run in ``make check``). A unit case with a too-short window must fail, and an ss, -40 C ``freq`` run started 50 mV off must agree with a seeded run within 0.05 % (the whole-schematic step).
    * - The comparator common-mode table left out the delay. The threshold sits below the peak by the slope times the comparator delay plus about 1 ns of latch and drivers, so ``vca`` spans 0.525 to 0.72 vdd and ``vcb`` 0.28 to 0.475 vdd. At ss, -40 C, 1.35 V and the lowest alpha, ``vca`` is 0.71 V and a 4/0.35 NMOS pair at 5 uA leaves its tail 90 mV (87 mV on the PMOS side), so the delay runs away.
      - Medium
      - The table is corrected, both pairs are about 20/0.35 (about 160 mV for the tail), and the delay budget (3.0 to 5.3 ns) comes from the pair headroom at the slowest crossing. The crossings include ss, -40 C, 1.35 V with res and cap high.
@@ -28,7 +28,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - The thesis's Rint correction was applied to the charge phase only. Rint returns to the OTA virtual ground at ``vref``, so its mean current is zero and Rint = 14.4 (R1+R2) moves the period by 0.02 %. The wrong correction moves the solved (R1+R2)C by 1.4 % and breaks the 1 % match of the sizing use case.
      - Medium
      - The solver models Rint to ``vref`` in both phases, and Rint is sized for settling and ripple only.
-     - The solver against the ideal-element bench at three alphas and at Rint of 14.4 and 3 times (R1+R2), within 0.1 % (the sizing step).
+     - The solver against the ideal-element bench at three alphas, and at Rint of 14.4 and 3 times (R1+R2) within 0.1 % (``python -m lugworm.sizing.ideal``, run in ``make check``).
    * - The matching rows cannot see layout faults. The kit has no gradient model, so a pair drawn AABB reads 0 mV like ABBA. A cell without MOS is extracted without resistance, so four extra ``li1`` squares in one branch of a resistor array (49 ohm, 1.9 % of a 2.59 kOhm unit) read 0.0 % against a 0.1 % limit.
      - Medium
      - The structure check also compares unit centroids and the interleave pattern with the generator's description, and the wiring resistance of matched branches where Magic extracts none. The pair and the mirror are extracted with ``rc`` parasitics.

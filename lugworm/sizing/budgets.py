@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lugworm.sizing import choice
+
 DECKS = Path(__file__).resolve().parents[2] / "benches" / "budget"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -27,18 +29,16 @@ LEVELS_MV = tuple(range(50, 351, 25))
 PLAIN = tuple(f"{flavour}_l{length}_{vds}" for flavour in "np" for length in ("0p35", "0p5", "1")
               for vds in ("0v8", "0v4"))
 
-# timing node, from the first-cut sizing
-PERIOD_NS = 31.25
-PEAK_SHARE = 0.675
-SLOPE_SHARE_PER_NS = 0.035 / 1.5
-LOWEST_THRESHOLD_SHARE = 0.525
-LATCH_AND_DRIVERS_NS = 1.0
-
-# The lowest threshold of the plan's window is the lowest peak less the slope over T/8.
-LOWEST_PEAK_SHARE = LOWEST_THRESHOLD_SHARE + SLOPE_SHARE_PER_NS * PERIOD_NS / 8
+# timing node, from the chosen core at the lowest fine-trim code
+_LOWEST = choice.core(choice.ALPHA_LOW)
+PERIOD_NS = choice.PERIOD * 1e9
+PEAK_SHARE = choice.core().node.peak
+LOWEST_PEAK_SHARE = _LOWEST.node.peak
+SLOPE_SHARE_PER_NS = _LOWEST.node.slope * 1e-9
+LATCH_AND_DRIVERS_NS = choice.LATCH_AND_DRIVERS * 1e9
 
 LEAKAGE_LIMIT_V = 3e-3
-R2B_OHM = 57.9e3
+R2B_OHM = choice.core().r2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 FAILURE = re.compile(r"^\s*(Error|.*\bfailed!|Warning from checkvalid|.*\bnot found\b)", re.IGNORECASE)
@@ -271,7 +271,7 @@ def headroom_report(results, vdd=HEADROOM_VDD):
                      f"{corner_name(low_corner)} |")
 
     lines += ["", f"Largest total delay (ns), slope {1000 * slope_v_per_ns(vdd):.1f} mV/ns, peak "
-              f"{LOWEST_PEAK_SHARE:.3f} vdd (lowest alpha) and {PEAK_SHARE} vdd (alpha 0.25), worst corner", ""]
+              f"{LOWEST_PEAK_SHARE:.3f} vdd (lowest alpha) and {PEAK_SHARE:.3f} vdd (alpha 0.25), worst corner", ""]
     lines.append("| pair | tail | ss -40 C | corner | lowest alpha | comparator share | alpha 0.25 |")
     lines.append("|---|---|---|---|---|---|---|")
     for pair, tail in pairings():

@@ -14,6 +14,8 @@ from string import Template
 
 import numpy as np
 
+from lugworm.sizing import choice
+
 from lugworm.tech import KitError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -395,13 +397,17 @@ def size(name, target_ohms, xhigh_count, high_count, lines, kit="sky130"):
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ValueError(f"{name}: {kind} count {count!r} must be a positive integer")
 
+    # Snapped lengths can swap between two neighbouring grid points; either is taken.
     lengths = {kind: PROBE_UM[1] for kind in KINDS}
+    seen = []
     for _ in range(MAX_ITERATIONS):
         balance = minimax_share(lines["xhigh"].table(lengths["xhigh"]), lines["high"].table(lengths["high"]))
         shares = {"xhigh": balance.share, "high": 1 - balance.share}
         settled = {kind: lines[kind].length_for(shares[kind] * target_ohms / counts[kind], spec) for kind in KINDS}
-        if settled == lengths:
+        if settled == lengths or settled in seen:
+            lengths = settled
             break
+        seen.append(lengths)
         lengths = settled
     else:
         raise ValueError(f"{name}: unit lengths did not settle in {MAX_ITERATIONS} steps")
@@ -462,14 +468,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lugworm.sizing.tc",
                                      description="Size xhigh/high timing resistors for least drift over temperature.")
     parser.add_argument("folder", type=Path, help="folder for the ngspice runs")
-    parser.add_argument("--resistor", type=resistor_argument, action="append", required=True,
-                        metavar="NAME=OHMS:XHIGH_UNITS:HIGH_UNITS")
+    parser.add_argument("--resistor", type=resistor_argument, action="append",
+                        metavar="NAME=OHMS:XHIGH_UNITS:HIGH_UNITS",
+                        help="default: R1 and R2 of the chosen timing core")
     parser.add_argument("--width", type=float, default=1.41, help="drawn width of every unit, um")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", nargs="+", default=["tt", "res_high", "res_low"])
     parser.add_argument("--card-tc", action="store_true",
                         help="size with the xhigh body coefficients of the model card, which ngspice drops")
     args = parser.parse_args(argv)
+    if not args.resistor:
+        core = choice.core()
+        args.resistor = [("R1", core.r1, *choice.R1_UNITS), ("R2", core.r2, *choice.R2_UNITS)]
 
     # Both models are evaluated whichever sizes, since they disagree on the xhigh body.
     models = {"kit": False, "card": True}
