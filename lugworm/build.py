@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-from lugworm import cells
+from lugworm import cells, groups
 from lugworm.export import write_gds
-from lugworm.primitives import mirror, pair
+from lugworm.primitives import mirror, pair, rings
 
 
 def designs():
@@ -13,6 +13,8 @@ def designs():
         yield name, pair.layout(name, **params)
     for name, params in cells.MIRRORS.items():
         yield name, mirror.layout(name, **params)
+    for name, params in cells.RINGS.items():
+        yield name, rings.layout(name, **params)
 
 
 def main(argv):
@@ -20,6 +22,7 @@ def main(argv):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, design in designs():
         write_gds(design, out / "gds" / f"{name}.gds")
+        groups.write(out / "gds" / f"{name}.groups.json", name, design.params["groups"])
         print(f"{name}: {design.params['width'] / 1000:.2f} x {design.params['height'] / 1000:.2f} um")
 
 

@@ -20,7 +20,17 @@ MIRRORS = {
     "mirror_p_r4_l2": dict(flavour="p", w=2.0, l=2.0, diode_units=1, out_units=4),
 }
 
+RINGS = {
+    "ring_p_4x4": dict(kind="ptap", width=4.0, height=4.0),
+    "ring_p_12x6": dict(kind="ptap", width=12.0, height=6.0),
+    "ring_p_30x20": dict(kind="ptap", width=30.0, height=20.0),
+    "ring_n_4x4": dict(kind="ntap", width=4.0, height=4.0),
+    "ring_n_12x6": dict(kind="ntap", width=12.0, height=6.0),
+    "ring_n_30x20": dict(kind="ntap", width=30.0, height=20.0),
+}
+
 PORTS = {
     "pair": ["ina", "inb", "outa", "outb", "tail", "bulk"],
     "mirror": ["in", "out", "src", "bulk"],
+    "ring": ["g", "d", "s", "bulk"],
 }

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from lugworm.cells import MIRRORS, PAIRS, PORTS
+from lugworm.cells import MIRRORS, PAIRS, RINGS, PORTS
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
 MIN_LENGTH_UM = 0.35
@@ -94,6 +94,18 @@ def write_schematic(name, kind, params):
     return "\n".join(lines) + "\n"
 
 
+def write_ring(name, params):
+    """A guard ring with its witness transistor, whose body is the ring."""
+    kind = params.get("kind")
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"{name}: unknown ring kind {kind!r}")
+    model = "sky130_fd_pr__nfet_01v8_lvt" if kind == "ptap" else "sky130_fd_pr__pfet_01v8_lvt"
+    return (f"* {name}: {kind} guard ring around a witness transistor\n"
+            f".subckt {name} {' '.join(PORTS['ring'])}\n"
+            f"XWITNESS d g s bulk {model} w=1 l=0.35\n"
+            f".ends {name}\n")
+
+
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,6 +115,10 @@ def write_all(folder):
             path = folder / f"{name}.spice"
             path.write_text(write_schematic(name, kind, params))
             written.append(path)
+    for name, params in RINGS.items():
+        path = folder / f"{name}.spice"
+        path.write_text(write_ring(name, params))
+        written.append(path)
     return written
 
 

@@ -1,7 +1,8 @@
 import pytest
+from laygo2.object.database import Design
 
 from lugworm import cells
-from lugworm.primitives import mirror, pair
+from lugworm.primitives import mirror, pair, rings
 from lugworm.tech import KitError, read_layers
 from lugworm.tech.templates import MosRow
 
@@ -94,3 +95,29 @@ def test_every_cell_builds():
         assert pair.layout(name, **params).params["width"] > 0
     for name, params in cells.MIRRORS.items():
         assert mirror.layout(name, **params).params["width"] > 0
+
+
+# guard rings
+def test_ring_just_under_smallest_fails():
+    dsn = Design(name="bad", libname="lugworm")
+    with pytest.raises(ValueError, match="ring of 1355"):
+        rings.draw(dsn, "ptap", 1355, 4000)
+
+
+def test_ring_at_smallest_draws():
+    rings.draw(Design(name="good", libname="lugworm"), "ntap", 1360, 1360)
+
+
+def test_ring_cell_too_small_for_its_witness_fails():
+    with pytest.raises(ValueError, match="witness"):
+        rings.layout("bad", "ptap", 3.375, 4.0)
+
+
+def test_ring_kind_unknown_fails():
+    with pytest.raises(ValueError, match="ring kind"):
+        rings.layout("bad", "nokit", 4.0, 4.0)
+
+
+def test_every_ring_builds():
+    for name, params in cells.RINGS.items():
+        assert rings.layout(name, **params).params["height"] > 0

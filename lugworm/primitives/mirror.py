@@ -29,7 +29,7 @@ def spec(flavour, w, l, diode_units, out_units):
     gates.append("src")
     sd.append("src")
     return RowSpec(flavour, nm(w), nm(l), gates, sd, below=["src", "in", "out"],
-                   above=["in", "src"], groups={"D": "in", "O": "out", "order": order})
+                   above=["in", "src"], members={"D": "in", "O": "out"})
 
 
 def layout(name, flavour, w, l, diode_units, out_units):

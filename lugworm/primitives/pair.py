@@ -27,7 +27,7 @@ def spec(flavour, w, l, units):
     gates.append("bulk")
     sd.append("tail")
     return RowSpec(flavour, nm(w), nm(l), gates, sd, below=["tail", "outa", "outb"],
-                   above=["ina", "inb"], groups={"A": "ina", "B": "inb", "order": order})
+                   above=["ina", "inb"], members={"A": "outa", "B": "outb"})
 
 
 def layout(name, flavour, w, l, units):

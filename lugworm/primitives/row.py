@@ -4,6 +4,8 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text
 
+from lugworm.groups import Group
+from lugworm.primitives import rings
 from lugworm.tech import RULES as R
 from lugworm.tech import grids
 from lugworm.tech import templates as T
@@ -17,7 +19,7 @@ class RowSpec:
     """A row of gates: the net of every gate and of every diffusion region, dummies included."""
 
     def __init__(self, flavour, w, l, gate_nets, sd_nets, below, above, bulk="bulk",
-                 groups=None):
+                 members=None):
         if len(sd_nets) != len(gate_nets) + 1:
             raise ValueError("a row needs one more diffusion region than gates")
         self.flavour = flavour
@@ -28,7 +30,7 @@ class RowSpec:
         self.below = list(below)
         self.above = list(above)
         self.bulk = bulk
-        self.groups = groups or {}
+        self.members = members or {}
         for net in self.sd_nets:
             if net not in self.below:
                 raise ValueError(f"diffusion net {net} has no track below the row")
@@ -70,7 +72,7 @@ def build_row(name, spec, ports):
     dsn.place(inst=mos, grid=place, mn=[0, 0])
 
     # ring
-    _ring(dsn, spec.flavour, width, height)
+    rings.draw(dsn, "ptap" if spec.flavour == "n" else "ntap", width, height)
 
     # routing grid: met1 columns at every stub and strap, met2 rows at every track
     columns = sorted({*(row_x + row.sd_x(k) for k in range(row.gates + 1)),
@@ -115,32 +117,25 @@ def build_row(name, spec, ports):
     for net, y in list(zip(spec.below, below_y)) + list(zip(above, above_y)):
         if net in ports and net != spec.bulk and net not in labelled:
             labelled.add(net)
-            _label(dsn, net, "met2", x_right - 400, y - TRACK // 2, x_right, y + TRACK // 2)
-    _label(dsn, spec.bulk, "met1", width // 2 - 200, 40, width // 2 + 200, 300)
+            label(dsn, net, "met2", x_right - 400, y - TRACK // 2, x_right, y + TRACK // 2)
+    label(dsn, spec.bulk, "met1", width // 2 - 200, 40, width // 2 + 200, 300)
 
+    letters = {net: letter for letter, net in spec.members.items()}
+    gate_letters = ["-"] * row.gates
+    for k in range(row.dummies, row.gates - row.dummies):
+        # a finger belongs to the unit whose drain lies beside it
+        left, right = spec.sd_nets[k], spec.sd_nets[k + 1]
+        gate_letters[k] = letters.get(left) or letters[right]
+    group = Group(name=name, kind="mos", ring="ptap" if spec.flavour == "n" else "ntap",
+                  members=dict(spec.members), rows=["".join(gate_letters)],
+                  dummies=sorted({spec.gate_nets[0], spec.gate_nets[-1]}),
+                  region=[row_x, row_y, row_x1, row_y + row.w], fingers=2)
     dsn.params = dict(width=width, height=height, row_x=row_x, row_y=row_y,
-                      pitch=row.pitch, gates=row.gates, groups=spec.groups)
+                      pitch=row.pitch, gates=row.gates, groups=[group])
     return dsn
 
 
-def _ring(dsn, flavour, width, height):
-    kind = "ptap" if flavour == "n" else "ntap"
-    template = T.ptap if kind == "ptap" else T.ntap
-    for name, xy, params in (
-            ("ring_b", [0, 0], dict(length=width)),
-            ("ring_t", [0, height - T.TAP], dict(length=width)),
-            ("ring_l", [0, 0], dict(length=height, vertical=True, skip=T.TAP)),
-            ("ring_r", [width - T.TAP, 0], dict(length=height, vertical=True, skip=T.TAP))):
-        inst = template.generate(name=name, params=params)
-        inst.xy = np.array(xy)
-        dsn.append(inst)
-    if flavour == "p":
-        enc = R["nwell_ntap_enc"]
-        dsn.append(Rect(xy=[[-enc, -enc], [width + enc, height + enc]], layer=["nwell", "drawing"],
-                        name="nwell"))
-
-
-def _label(dsn, net, metal, x0, y0, x1, y1):
+def label(dsn, net, metal, x0, y0, x1, y1):
     dsn.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[metal, "pin"], netname=net, name=f"pin_{net}"))
     dsn.append(Text(xy=[(x0 + x1) // 2, (y0 + y1) // 2], layer=[metal, "label"], text=net,
                     name=f"label_{net}"))
