@@ -5,7 +5,7 @@ from pathlib import Path
 
 from lugworm import cells, groups
 from lugworm.export import write_gds
-from lugworm.primitives import mirror, pair, rings
+from lugworm.primitives import caparray, mirror, pair, resarray, rings
 
 
 def designs():
@@ -15,6 +15,10 @@ def designs():
         yield name, mirror.layout(name, **params)
     for name, params in cells.RINGS.items():
         yield name, rings.layout(name, **params)
+    for name, params in cells.RESARRAYS.items():
+        yield name, resarray.layout(name, **params)
+    for name, params in cells.CAPARRAYS.items():
+        yield name, caparray.layout(name, **params)
 
 
 def main(argv):

@@ -29,6 +29,19 @@ RINGS = {
     "ring_n_30x20": dict(kind="ntap", width=30.0, height=20.0),
 }
 
+RESARRAYS = {
+    "resarray_high_2x4_w1p41": dict(kind="high", w=1.41, l=4.0, resistors=2, units=4),
+    "resarray_xhigh_2x2_w1p41": dict(kind="xhigh", w=1.41, l=4.0, resistors=2, units=2),
+    "resarray_high_3x2_w0p69": dict(kind="high", w=0.69, l=3.0, resistors=3, units=2),
+}
+
+CAPARRAYS = {
+    "caparray_2x8_u4": dict(side=4.0, columns="ABBA", rows=4),
+    "caparray_1to4_u4": dict(side=4.0, columns="BBABB", rows=2),
+    "caparray_2x2_u8": dict(side=8.0, columns="ABBA", rows=1),
+    "caparray_1to2_u2": dict(side=2.0, columns="BAB", rows=3),
+}
+
 PORTS = {
     "pair": ["ina", "inb", "outa", "outb", "tail", "bulk"],
     "mirror": ["in", "out", "src", "bulk"],

@@ -4,7 +4,8 @@ import math
 import sys
 from pathlib import Path
 
-from lugworm.cells import MIRRORS, PAIRS, RINGS, PORTS
+from lugworm import netlist_cap, netlist_res
+from lugworm.cells import CAPARRAYS, MIRRORS, PAIRS, PORTS, RESARRAYS, RINGS
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
 MIN_LENGTH_UM = 0.35
@@ -119,6 +120,8 @@ def write_all(folder):
         path = folder / f"{name}.spice"
         path.write_text(write_ring(name, params))
         written.append(path)
+    written += netlist_res.write_all(folder, RESARRAYS)
+    written += netlist_cap.write_all(folder, CAPARRAYS)
     return written
 
 

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from lugworm import netlist
-from lugworm.cells import MIRRORS, RINGS, PAIRS, PORTS
+from lugworm.cells import CAPARRAYS, MIRRORS, PAIRS, PORTS, RESARRAYS, RINGS
 
 PAIR = dict(flavour="n", w=1.0, l=0.35, units=2)
 MIRROR = dict(flavour="p", w=1.0, l=1.0, diode_units=1, out_units=2)
@@ -107,7 +107,7 @@ def test_mirror_fingers_and_dummies():
 
 def test_write_all(tmp_path):
     written = netlist.write_all(tmp_path / "spice")
-    assert sorted(path.stem for path in written) == sorted([*PAIRS, *MIRRORS, *RINGS])
+    assert sorted(path.stem for path in written) == sorted([*PAIRS, *MIRRORS, *RINGS, *RESARRAYS, *CAPARRAYS])
     for path in written:
         text = path.read_text()
         assert text.count(".subckt") == 1 and text.count(".ends") == 1

@@ -32,6 +32,11 @@ def read_layers(lyp=None):
     for name, purpose, layer, datatype in re.findall(
             r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
         layers.setdefault((name, purpose), (int(layer), int(datatype)))
+
+    # some marker layers (urpm) are named without a purpose
+    for name, layer, datatype in re.findall(
+            r"<name>\s*([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
+        layers.setdefault((name, "drawing"), (int(layer), int(datatype)))
     if not layers:
         raise KitError(f"no layers read from {lyp}")
     return layers
@@ -47,6 +52,7 @@ DRAWN = [
     ("li1", "pin"), ("li1", "label"), ("met1", "pin"), ("met1", "label"),
     ("met2", "pin"), ("met2", "label"), ("met3", "pin"), ("met3", "label"),
     ("met4", "pin"), ("met4", "label"), ("prBoundary", "boundary"),
+    ("poly", "res"), ("rpm", "drawing"), ("urpm", "drawing"), ("capm", "drawing"),
 ]
 
 _layers = None

@@ -277,3 +277,237 @@ via1 = _via_template("via1")
 via2 = _via_template("via2", lower_vertical=False, upper_vertical=True)
 via3 = _via_template("via3", lower_vertical=True, upper_vertical=False)
 mcon = _via_template("mcon", lower_vertical=True, upper_vertical=True)
+
+
+# poly resistor units, body along y between two contact heads
+RES_MARKERS = {"high": "rpm", "xhigh": "urpm"}
+RES_WIDTHS = (350, 690, 1410, 2850, 5730)
+RES_MIN_LENGTH = 510  # Magic reads the body 0.08 um shorter at each end, and it must be 0.35 um long
+RES_CUT_WIDTH = 190
+RES_CUT_LENGTH = 2000
+RES_CUT_SPACE = 520
+RES_CUT_ENC = 80  # poly and li past the cut at the head end
+RES_HEAD = RES_CUT_LENGTH + RES_CUT_ENC  # poly beyond the body at each end
+RES_SPACE = 480  # poly to poly between units
+RES_END_MARGINS = {"npc": 95, "psdm": 110, "marker": 200}
+RES_MCON_ENC = 80
+
+
+class ResUnit:
+    """One res_high_po or res_xhigh_po unit of width w and body length l (nm).
+
+    The origin is the lower left corner of the poly. The body marker (poly.res) spans exactly
+    l between the inner edges of the contact cuts, which is the length the kit's model and
+    Magic's extraction use. The implants reach side nm past the poly on both sides, so units
+    placed at a pitch of w + 2*side abut and merge into one implant.
+    """
+
+    def __init__(self, kind, w, l, side=RES_SPACE // 2):
+        if kind not in RES_MARKERS:
+            raise ValueError(f"unknown resistor type {kind!r}, use one of {sorted(RES_MARKERS)}")
+        if w not in RES_WIDTHS:
+            raise ValueError(f"w = {w} nm is not one of the kit's widths {RES_WIDTHS}")
+        if l < RES_MIN_LENGTH or l % 5:
+            raise ValueError(f"l = {l} nm must be at least {RES_MIN_LENGTH} nm on the 5 nm grid")
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.side = side
+        self.height = l + 2 * RES_HEAD
+        self.body = (RES_HEAD, RES_HEAD + l)
+
+    def cuts_x(self):
+        """Left edges of the contact cuts across the head, centred."""
+        room = self.w - 2 * RES_CUT_ENC
+        count = (room + RES_CUT_SPACE) // (RES_CUT_WIDTH + RES_CUT_SPACE)
+        span = count * RES_CUT_WIDTH + (count - 1) * RES_CUT_SPACE
+        start = snap((self.w - span) / 2)
+        return [start + index * (RES_CUT_WIDTH + RES_CUT_SPACE) for index in range(count)]
+
+    def head(self, end):
+        """y extent of the contact cut of the bottom (0) or top (1) head."""
+        if end == 0:
+            return RES_CUT_ENC, RES_HEAD
+        return self.body[1], self.body[1] + RES_CUT_LENGTH
+
+    def mcons(self, end):
+        y0, y1 = self.head(end)
+        columns = cut_row(RES_MCON_ENC, self.w - RES_MCON_ENC, 0, R["mcon"], R["mcon"],
+                          R["mcon_space"], "mcon")
+        rows = cut_column(0, R["mcon"], y0, y1, R["mcon"], R["mcon_space"], "mcon")
+        return [(int(c.xy[0][0]), int(r.xy[0][1])) for c in columns for r in rows]
+
+    def pad(self, end):
+        """met1 over the mcons of one head, at least a via stub wide."""
+        corners = self.mcons(end)
+        x0 = min(x for x, _ in corners) - R["m1_mcon_enc"]
+        x1 = max(x for x, _ in corners) + R["mcon"] + R["m1_mcon_enc"]
+        if x1 - x0 < STUB:
+            x0, x1 = self.w // 2 - STUB // 2, self.w // 2 + STUB // 2
+        y0 = min(y for _, y in corners) - R["m1_mcon_enc_end"]
+        y1 = max(y for _, y in corners) + R["mcon"] + R["m1_mcon_enc_end"]
+        return x0, y0, x1, y1
+
+    def pad_centre(self, end):
+        x0, y0, x1, y1 = self.pad(end)
+        return (x0 + x1) // 2, (y0 + y1) // 2
+
+    def elements(self):
+        w, height = self.w, self.height
+        r = [rect(0, 0, w, height, "poly"), rect(0, self.body[0], w, self.body[1], "poly", "res")]
+
+        # implants and the resistor marker, past the poly ends and half the unit space aside
+        for name, margin in RES_END_MARGINS.items():
+            layer_name = RES_MARKERS[self.kind] if name == "marker" else name
+            r.append(rect(-self.side, -margin, w + self.side, height + margin, layer_name))
+
+        # contact heads
+        for end in (0, 1):
+            y0, y1 = self.head(end)
+            for x in self.cuts_x():
+                r.append(rect(x, y0, x + RES_CUT_WIDTH, y1, "licon1"))
+            r.append(rect(0, y0 - RES_CUT_ENC, w, y1 + RES_CUT_ENC, "li1"))
+            for x, y in self.mcons(end):
+                r.append(rect(x, y, x + R["mcon"], y + R["mcon"], "mcon"))
+            r.append(rect(*self.pad(end), "met1"))
+        return r
+
+
+def _res_unit(params):
+    return ResUnit(params["kind"], snap(params["w"]), snap(params["l"]))
+
+
+def _res_bbox(params):
+    unit = _res_unit(params)
+    return np.array([[0, 0], [unit.w, unit.height]])
+
+
+def _res_pins(params):
+    unit = _res_unit(params)
+    pins = {}
+    for end in (0, 1):
+        x0, y0, x1, y1 = unit.pad(end)
+        pins[f"r{end}"] = Pin(xy=[[x0, y0], [x1, y1]], layer=["met1", "pin"], netname=f"r{end}")
+    return pins
+
+
+def _res_generate(kind):
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        params = dict(params, kind=kind)
+        unit = _res_unit(params)
+        elements = {f"e{index}": element for index, element in enumerate(unit.elements())}
+        return VirtualInstance(
+            name=name, libname="lugworm", cellname=f"res_{kind}_po", xy=np.array([0, 0]),
+            native_elements=elements, shape=shape, pitch=pitch,
+            unit_size=_res_bbox(params)[1] - _res_bbox(params)[0],
+            pins=_res_pins(params), transform=transform, params=params)
+    return generate
+
+
+res_high_po = UserDefinedTemplate(
+    name="res_high_po", bbox_func=lambda p: _res_bbox(dict(p, kind="high")),
+    pins_func=lambda p: _res_pins(dict(p, kind="high")), generate_func=_res_generate("high"))
+res_xhigh_po = UserDefinedTemplate(
+    name="res_xhigh_po", bbox_func=lambda p: _res_bbox(dict(p, kind="xhigh")),
+    pins_func=lambda p: _res_pins(dict(p, kind="xhigh")), generate_func=_res_generate("xhigh"))
+
+
+# MiM units: a cap_mim_m3_1 square on its own met3 plate, top plate taken up through via3
+MIM_MIN_SIDE = 2000  # wmin and wmax of the kit's cap_mim_m3_1 device generator
+MIM_MAX_SIDE = 30000
+MIM_M3_ENC = 140  # capm.3
+MIM_VIA3_ENC = 140  # capm.4, and capm.5 for via3 outside the capm
+MIM_SPACE = 840  # capm.2a
+MIM_CUT = R["via3"]
+MIM_CUT_SPACE = R["via3_space"]
+MIM_M4_ENC = R["m4_via3_enc"]
+MIM_GRID = 10  # keeps the centre of a unit on the 5 nm grid
+MIM_TIE = MIM_VIA3_ENC + MIM_CUT + MIM_M4_ENC  # reach of a dummy's tie strip into its capm
+
+
+class MimUnit:
+    """One capm square of the given side (nm), origin at its lower left corner.
+
+    A "top" unit has one or two via3 columns down its centre under a met4 trunk. A "dummy"
+    unit has a via3 column along its left and right edges instead, so a trunk of another unit
+    can pass over its centre while its top plate is tied aside.
+    """
+
+    def __init__(self, side, kind="top"):
+        if kind not in ("top", "dummy"):
+            raise ValueError(f"unknown MiM unit kind {kind!r}, use 'top' or 'dummy'")
+        if not MIM_MIN_SIDE <= side <= MIM_MAX_SIDE:
+            raise ValueError(f"a MiM side of {side} nm is outside the kit's {MIM_MIN_SIDE} to "
+                             f"{MIM_MAX_SIDE} nm")
+        if side % MIM_GRID:
+            raise ValueError(f"a MiM side of {side} nm must be a multiple of {MIM_GRID} nm")
+        self.side = side
+        self.kind = kind
+
+        # two via3 columns where the trunk still clears a dummy's tie strips
+        two = 3 * MIM_CUT + 2 * MIM_M4_ENC
+        self.columns = 2 if side - 2 * (MIM_TIE + R["m4_space"]) >= two else 1
+        self.trunk = (2 * self.columns - 1) * MIM_CUT + 2 * MIM_M4_ENC
+        self.cut_y = [int(c.xy[0][1]) for c in cut_column(0, MIM_CUT, MIM_VIA3_ENC,
+                                                          side - MIM_VIA3_ENC, MIM_CUT,
+                                                          MIM_CUT_SPACE, "via3")]
+
+    def strip(self):
+        """y extent of the met4 over a via3 column."""
+        return self.cut_y[0] - MIM_M4_ENC, self.cut_y[-1] + MIM_CUT + MIM_M4_ENC
+
+    def cut_x(self):
+        if self.kind == "dummy":
+            return [MIM_VIA3_ENC, self.side - MIM_VIA3_ENC - MIM_CUT]
+        first = self.side // 2 - self.trunk // 2 + MIM_M4_ENC
+        return [first + index * (MIM_CUT + MIM_CUT_SPACE) for index in range(self.columns)]
+
+    def met4(self):
+        y0, y1 = self.strip()
+        if self.kind == "dummy":
+            return [(MIM_VIA3_ENC - MIM_M4_ENC, y0, MIM_TIE, y1),
+                    (self.side - MIM_TIE, y0, self.side - MIM_VIA3_ENC + MIM_M4_ENC, y1)]
+        x0 = self.side // 2 - self.trunk // 2
+        return [(x0, y0, x0 + self.trunk, y1)]
+
+    def elements(self):
+        side = self.side
+        r = [rect(0, 0, side, side, "capm"),
+             rect(-MIM_M3_ENC, -MIM_M3_ENC, side + MIM_M3_ENC, side + MIM_M3_ENC, "met3")]
+        for x in self.cut_x():
+            for y in self.cut_y:
+                r.append(rect(x, y, x + MIM_CUT, y + MIM_CUT, "via3"))
+        r += [rect(*box, "met4") for box in self.met4()]
+        return r
+
+
+def _mim_unit(params):
+    return MimUnit(snap(params["side"]), params.get("kind", "top"))
+
+
+def _mim_bbox(params):
+    side = snap(params["side"])
+    return np.array([[0, 0], [side, side]])
+
+
+def _mim_pins(params):
+    unit = _mim_unit(params)
+    pins = {f"top{index}": Pin(xy=[[x0, y0], [x1, y1]], layer=["met4", "pin"], netname="top")
+            for index, (x0, y0, x1, y1) in enumerate(unit.met4())}
+    pins["bot"] = Pin(xy=[[-MIM_M3_ENC, -MIM_M3_ENC], [unit.side + MIM_M3_ENC, unit.side + MIM_M3_ENC]],
+                      layer=["met3", "pin"], netname="bot")
+    return pins
+
+
+def _mim_generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+    unit = _mim_unit(params)
+    elements = {f"e{index}": element for index, element in enumerate(unit.elements())}
+    return VirtualInstance(
+        name=name, libname="lugworm", cellname=f"mim_{unit.kind}", xy=np.array([0, 0]),
+        native_elements=elements, shape=shape, pitch=pitch,
+        unit_size=_mim_bbox(params)[1] - _mim_bbox(params)[0],
+        pins=_mim_pins(params), transform=transform, params=params)
+
+
+mim_unit = UserDefinedTemplate(name="mim_unit", bbox_func=_mim_bbox, pins_func=_mim_pins,
+                               generate_func=_mim_generate)
