@@ -16,6 +16,7 @@ all: .venv/stamp
 # Every step must exit 0. pytest's exit 5 (no tests collected) stops make like any other failure.
 check: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m lugworm.checks.structure --gds-folder build/gds
 	$(PYTHON) -m lugworm.sizing.ideal build/sizing/ideal
 	$(PYTHON) -m lugworm.sizing.tc build/sizing/tc --card-tc
 	signoff extract signoff/primitives.toml
