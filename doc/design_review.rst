@@ -32,7 +32,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - The matching rows cannot see layout faults. The kit has no gradient model, so a pair drawn AABB reads 0 mV like ABBA. A cell without MOS is extracted without resistance, so four extra ``li1`` squares in one branch of a resistor array (49 ohm, 1.9 % of a 2.59 kOhm unit) read 0.0 % against a 0.1 % limit.
      - Medium
      - The structure check also compares unit centroids and the interleave pattern with the generator's description, and the wiring resistance of matched branches where Magic extracts none. The pair and the mirror are extracted with ``rc`` parasitics.
-     - Two planted faults, two pair units swapped and an ``li1`` jumper in one branch, must each fail the structure check (the remaining-primitives step).
+     - The structure check in ``make check``, and the planted faults ``pair_units_swapped`` and ``li1_jumper`` (with ``guard_ring_removed`` and ``dummy_removed``), each of which fails it in the primitives configuration. Magic did extract wiring resistance on our resistor arrays, so they use ``rc`` too, and the ``li1_jumper`` fault also moves the resistor ratio figure.
    * - PMOS switches leak when hot. At Vsd = 0.8 V and L = 0.35 um, ``pfet_01v8_lvt`` leaks 60 nA/um at tt and 125 C and 296 nA/um at ff and 125 C, against 0.15 nA/um for the NMOS. A plain 28 um S1b puts 1.7 uA into R2b (57.9 kOhm), lifts the charge asymptote by 97 mV and moves the frequency by -6 % at tt and -31 % at ff, against the 3 % drift limit. The range switches and trim trees leak the same way.
      - High
      - Every switch on the timing path or the reference keeps its off current at ff and 125 C times the resistance it feeds below 3 mV. S1b and every PMOS like it is a T-switch whose middle node is held at ``vss`` while off, the trim trees use L of at least 1 um, no timing node floats, and S1 is sized for the drift of its resistance.

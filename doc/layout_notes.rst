@@ -42,11 +42,41 @@ both sides.
 The PMOS cells sit in one n-well that extends 0.18 um past the N-tap ring. The NMOS cells
 have a P-tap ring and no well.
 
+Guard rings
+-----------
+
+A ring is four contacted tap strips, P-tap (``ptap``) or N-tap in an n-well (``ntap``), of any
+size on the 5 nm grid down to 1.36 um. The ring cells ``ring_p_*`` and ``ring_n_*`` hold one
+witness transistor (W = 1 um, L = 0.35 um) whose body is the ring, because LVS refuses a cell
+without a device. Its gate, drain and source are the ports ``g``, ``d`` and ``s``.
+
+Resistor arrays
+---------------
+
+A ``res_high_po`` or ``res_xhigh_po`` unit is a vertical poly body with contact heads at both
+ends. Magic recognises the body from ``poly.res`` (66/13) with ``rpm`` (86/20) or ``urpm``
+(79/20), ``psdm`` and ``npc``, and takes the body length between the inner edges of the
+contact slots. The shortest unit is 0.51 um, because Magic reads the body 0.16 um shorter
+than drawn and wants 0.35 um. Units sit 0.48 um apart with one dummy at each row end, whose
+heads go to the ring. Every unit end has its own met2 track back to a strap column on the
+left, and the two ends of a series link are joined there, so every branch of a
+common-centroid row has the same wiring length and via count.
+
+Capacitor arrays
+----------------
+
+A ``mim_unit`` is a ``capm`` square of 2 to 30 um over a shared ``met3`` bottom plate, with
+via3 columns to a ``met4`` trunk. Each column of the array belongs to one group, and the
+active rows repeat the same column string (for example ``ABBA``), surrounded by a ring of
+dummy units tied to the bottom plate. A-trunks leave upward and B-trunks downward to their
+bars. Only two groups interleaved by column are offered, because crossing top-plate wires
+on met4 would be needed for a checkerboard. The CDAC will need a second routing scheme.
+
 Ports
 -----
 
-Every port is labelled on the metal of its own track in the top cell (met2), and ``bulk`` on
-the ring's met1.
+Every port is labelled in the top cell on the metal of its own track (met2, met4 for the
+capacitor top plates, met3 for their bottom plate), and ``bulk`` on the ring's met1.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +87,12 @@ the ring's met1.
      - ``ina inb outa outb tail bulk``
    * - mirror
      - ``in out src bulk``
+   * - ring
+     - ``g d s bulk``
+   * - resistor array
+     - ``a1 a2 b1 b2 ... bulk`` (the two ends of each resistor)
+   * - capacitor array
+     - ``ta tb bot bulk``
 
 Export
 ------
