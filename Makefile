@@ -20,7 +20,7 @@ check: all
 	$(PYTHON) -m lugworm.sizing.ideal build/sizing/ideal
 	$(PYTHON) -m lugworm.sizing.tc build/sizing/tc --card-tc
 	signoff extract signoff/primitives.toml
-	$(PYTHON) -m lugworm.checks.devices build/spice/*.spice
+	$(PYTHON) -m lugworm.checks.devices build/spice/*.spice cells/*.spice
 	$(PYTHON) -m lugworm.checks.devices --extracted build/extracted/*.spice
 	status=0; for config in $(CI_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

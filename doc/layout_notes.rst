@@ -72,6 +72,18 @@ dummy units tied to the bottom plate. A-trunks leave upward and B-trunks downwar
 bars. Only two groups interleaved by column are offered, because crossing top-plate wires
 on met4 would be needed for a checkerboard. The CDAC will need a second routing scheme.
 
+Blocks
+------
+
+A block places the primitives' designs at given offsets (``lugworm/blocks/assemble.py``)
+and routes every net of two or more ports in one channel, with a met4 track per net and a
+met3 spine from each port at its own x, at least 0.8 um from any other spine. Children keep
+0.38 um between their boxes, 1.27 um between two n-wells and 1.2 um from a MiM array.
+Internal nets are named by a text on their track, so that the structure check can read the
+children's groups, which move with them. ``demo_ota5`` (a five-transistor OTA from a pair
+and two mirrors) shows the flow. The router is greedy and does not balance the spine lengths
+of matched nets.
+
 Ports
 -----
 

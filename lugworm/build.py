@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from lugworm import cells, groups
+from lugworm.blocks import demo_ota5
 from lugworm.export import write_gds
 from lugworm.primitives import caparray, mirror, pair, resarray, rings
 
@@ -19,6 +20,7 @@ def designs():
         yield name, resarray.layout(name, **params)
     for name, params in cells.CAPARRAYS.items():
         yield name, caparray.layout(name, **params)
+    yield demo_ota5.NAME, demo_ota5.layout()
 
 
 def main(argv):
