@@ -1,6 +1,6 @@
 PYTHON3 ?= python3
 PYTHON := .venv/bin/python
-CI_CONFIGS := signoff/primitives.toml
+CI_CONFIGS := signoff/primitives.toml signoff/vaf_osc.toml
 
 .PHONY: all check clean
 

@@ -1,0 +1,195 @@
+Integrator loop phase margin of ota_pin and ota_nin by a two-injection probe
+
+* Each integrator is closed as in vaf_osc: Rint from the timing node to the inverting input,
+* Cint from the output back to it, and the comparator's input pair on the output. Cint alone
+* gives no DC operating point, so a servo of far below 1 Hz moves the source behind Rint
+* until the OTA output sits at the threshold under test. Each side is probed at both ends of
+* its threshold window, at the reference that belongs to that end.
+
+.param vdd=1.5
+.param alpha_low=0.236 alpha_high=0.264
+.param window_a_low=0.519 window_a_high=0.701
+.param window_b_low=0.299 window_b_high=0.481
+.param comparator_tail=5u
+.param servo_gm=1n servo_c=1m servo_r=1e15 servo_span=0.1
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vwindow_a_low wa_low 0 {window_a_low*vdd}
+Vwindow_a_high wa_high 0 {window_a_high*vdd}
+Vwindow_b_low wb_low 0 {window_b_low*vdd}
+Vwindow_b_high wb_high 0 {window_b_high*vdd}
+
+* Rint of 500 kOhm as ten res_high_po units and Cint of 100 fF
+.subckt integrator_network fb inm src
+XC fb inm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XR1 inm r1 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR2 r1 r2 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR3 r2 r3 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR4 r3 r4 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR5 r4 r5 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR6 r5 r6 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR7 r6 r7 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR8 r7 r8 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR9 r8 r9 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+XR10 r9 src 0 sky130_fd_pr__res_high_po_0p35 l=49.3
+.ends integrator_network
+
+* comparator inputs, the NMOS pair of side a and the PMOS pair of side b, with wiring
+.subckt comparator_load_n in ref vdd
+XA vdd in tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35
+XB vdd ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35
+Itail tail 0 {comparator_tail}
+Cwire in 0 20f
+.ends comparator_load_n
+
+.subckt comparator_load_p in ref vdd
+XA 0 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
+XB 0 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
+Itail vdd tail {comparator_tail}
+Cwire in 0 20f
+.ends comparator_load_p
+
+* servo: v(src) = v(ref) plus the integral of servo_gm*(v(out) - target)/servo_c
+* The correction is limited to +/-servo_span, because an unlimited servo lets the operating
+* point settle on a nonphysical branch with the input pair's gate hundreds of volts away.
+.subckt servo out target ref src
+Gerror 0 state out target {servo_gm}
+Cstate state 0 {servo_c}
+Rstate state 0 {servo_r}
+Bsrc src 0 v = v(ref) + servo_span*tanh(v(state)/servo_span)
+.ends servo
+
+* The loop is broken between the OTA output (out) and the rest of the loop (fb).
+
+* side a, low end of the window
+Vref_al ref_al 0 {alpha_low*vdd}
+Vtarget_al target_al 0 {window_a_low*vdd}
+Xota_al ref_al inm_al out_al vdd 0 en ota_pin
+Vinj_al fb_al out_al dc 0 ac 0
+Iinj_al 0 fb_al dc 0 ac 0
+Xnet_al fb_al inm_al src_al integrator_network
+Xload_al fb_al target_al vdd comparator_load_n
+Xservo_al out_al target_al ref_al src_al servo
+
+* side a, high end
+Vref_ah ref_ah 0 {alpha_high*vdd}
+Vtarget_ah target_ah 0 {window_a_high*vdd}
+Xota_ah ref_ah inm_ah out_ah vdd 0 en ota_pin
+Vinj_ah fb_ah out_ah dc 0 ac 0
+Iinj_ah 0 fb_ah dc 0 ac 0
+Xnet_ah fb_ah inm_ah src_ah integrator_network
+Xload_ah fb_ah target_ah vdd comparator_load_n
+Xservo_ah out_ah target_ah ref_ah src_ah servo
+
+* side b, low end
+Vref_bl ref_bl 0 {(1 - alpha_high)*vdd}
+Vtarget_bl target_bl 0 {window_b_low*vdd}
+Xota_bl ref_bl inm_bl out_bl vdd 0 en ota_nin
+Vinj_bl fb_bl out_bl dc 0 ac 0
+Iinj_bl 0 fb_bl dc 0 ac 0
+Xnet_bl fb_bl inm_bl src_bl integrator_network
+Xload_bl fb_bl target_bl vdd comparator_load_p
+Xservo_bl out_bl target_bl ref_bl src_bl servo
+
+* side b, high end
+Vref_bh ref_bh 0 {(1 - alpha_low)*vdd}
+Vtarget_bh target_bh 0 {window_b_high*vdd}
+Xota_bh ref_bh inm_bh out_bh vdd 0 en ota_nin
+Vinj_bh fb_bh out_bh dc 0 ac 0
+Iinj_bh 0 fb_bh dc 0 ac 0
+Xnet_bh fb_bh inm_bh src_bh integrator_network
+Xload_bh fb_bh target_bh vdd comparator_load_p
+Xservo_bh out_bh target_bh ref_bh src_bh servo
+
+.control
+op
+foreach loop al ah bl bh
+  let vc_$loop = v(out_$loop)
+  let target_$loop = v(target_$loop)
+  let offset_$loop = v(src_$loop) - v(ref_$loop)
+end
+let low_al = v(wa_low)
+let high_al = v(wa_high)
+let low_ah = v(wa_low)
+let high_ah = v(wa_high)
+let low_bl = v(wb_low)
+let high_bl = v(wb_high)
+let low_bh = v(wb_low)
+let high_bh = v(wb_high)
+
+* voltage injection, then current injection
+foreach loop al ah bl bh
+  alter vinj_$loop acmag = 1
+end
+ac dec 100 1k 10g
+foreach loop al ah bl bh
+  alter vinj_$loop acmag = 0
+  alter iinj_$loop acmag = 1
+end
+ac dec 100 1k 10g
+
+* Middlebrook's combination of the two runs, written without divisions by the forward
+* current, which is zero where the OTA output is an ideal source
+foreach loop al ah bl bh
+  let vr = ac1.v(out_$loop)
+  let vf = ac1.v(fb_$loop)
+  let ir = i(vinj_$loop)
+  let iforward = 1 - ir
+  let t = -(vr*ir + iforward*vf)/(ir*vf - vr*iforward + 2*iforward*vf)
+  * An ideal output held on a rail gives a loop gain of exactly zero, which db() refuses.
+  let level = db(abs(t) + 1e-30)
+  let phase = 180/pi*cph(t)
+
+  * lowest margin over every falling unity crossing
+  let count = length(level)
+  let pm = 1000
+  let fc = 0
+  let crossings = 0
+  let k = 0
+  while k < count - 1
+    if level[k] >= 0
+      if level[k+1] < 0
+        let share = level[k]/(level[k] - level[k+1])
+        let crossing = 180 + phase[k] + share*(phase[k+1] - phase[k])
+        let crossings = crossings + 1
+        if crossing < pm
+          let pm = crossing
+          let fc = frequency[k]*(frequency[k+1]/frequency[k])^share
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if crossings = 0
+    let pm = 0
+  end
+
+  * The settled output must be the target, and inside the window.
+  let vc = 1000*op1.vc_$loop
+  let window_ok = 1
+  if abs(op1.vc_$loop - op1.target_$loop) > 2m
+    let window_ok = 0
+  end
+  if op1.vc_$loop < op1.low_$loop - 2m
+    let window_ok = 0
+  end
+  if op1.vc_$loop > op1.high_$loop + 2m
+    let window_ok = 0
+  end
+  if window_ok = 0
+    let pm = 0
+  end
+
+  let offset = 1000*op1.offset_$loop
+  let fc_mhz = real(fc)/1e6
+  echo "loop $loop: $&crossings falling unity crossings"
+  echo "vc_mv = $&vc"
+  echo "window_ok = $&window_ok"
+  echo "offset_mv = $&offset"
+  echo "fc_mhz = $&fc_mhz"
+  echo "pm_deg = $&pm"
+end
+.endc
+
+.end
