@@ -300,3 +300,11 @@ def test_module_entry_point():
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "unknown kit 'nokit'" in result.stdout
+
+
+# The kit sets ".option scale=1.0u", so ngspice multiplies a suffixed or metre size by 1e-6
+# once more and finds no model bin. The check reads such a size at face value and passes it.
+@pytest.mark.parametrize("sizes", ["w=1u l=0.35u", "w=1e-06 l=3.5e-07"], ids=["suffix", "metres"])
+def test_size_scaled_twice_by_the_kit_fails(tmp_path, sizes):
+    report = check_files([netlist(tmp_path, nfet(sizes))])
+    assert not report.passed

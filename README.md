@@ -11,7 +11,18 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv` from the pinned `requirements.txt` (with `python3 -m venv`, Python 3.11) and builds every layout into `build/gds` and every schematic netlist into `build/spice`. `make check` runs the unit tests, extracts the primitives, runs our device rule check on the schematic and extracted netlists, and runs `signoff run` on each configuration in CI. Every step must exit 0. `make clean` removes `build/`.
+`make` creates a virtual environment in `.venv` from the pinned `requirements.txt` (with `python3 -m venv`, Python 3.11) and builds every layout into `build/gds` and every schematic netlist into `build/spice`. `make check` then runs, and needs each to exit 0:
+
+| Step | What it checks |
+|---|---|
+| `pytest` | unit tests of the generators, the sizing code and our own checks |
+| `python -m lugworm.checks.structure` | guard rings, dummies and common centroids of every matched group |
+| `python -m lugworm.sizing.ideal` | the period solver against the ideal-element benches |
+| `python -m lugworm.sizing.tc --card-tc` | the resistor TC ratio against a second simulation of the composed resistor |
+| `python -m lugworm.checks.devices` | device kinds and sizes in every schematic and extracted netlist |
+| `signoff run` | each configuration in CI: `signoff/primitives.toml` and `signoff/vaf_osc.toml` |
+
+`make clean` removes `build/`.
 
 laygo2's own GDS writer needs gdspy, which we do not install. Our export goes through `klayout.db` instead.
 
@@ -35,7 +46,7 @@ CI also prints `tests/misses.txt`, which lists failing test cases of our own by 
 
 | Folder | Contains |
 |---|---|
-| `lugworm/` | the Python package: technology, primitives, blocks, GDS export, netlists, sizing and our own checks |
+| `lugworm/` | the Python package: `tech/` (layers, grids, templates), `primitives/`, `blocks/`, `sizing/`, `checks/`, GDS export and netlists |
 | `benches/` | ngspice testbenches for sign-off and sizing |
 | `cells/` | hand-written schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
