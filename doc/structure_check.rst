@@ -132,7 +132,7 @@ ones of the kit's Magic technology file, extract section.
      -
 
 As a check of the method, the synthetic array of the tests has one branch strap replaced by
-4 squares of ``li1`` between two ``mcon`` cuts. By hand that adds 4 x 12.8 + 2 x 9.3 ohm less
+4 squares of ``li1`` between two ``mcon`` cuts. A hand calculation gives 4 x 12.8 + 2 x 9.3 ohm less
 680 nm of the 300 nm wide ``met1`` strap it replaces, 69.52 ohm, and the check reads a
 difference of 69.52 ohm between the two layouts.
 

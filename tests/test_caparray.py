@@ -148,7 +148,7 @@ def test_description_of_one_cell(tmp_path):
     design = caparray.layout(name, **CAPARRAYS[name])
     written = groups.write(tmp_path / f"{name}.groups.json", name, design.params["groups"])
 
-    # region by hand: ring 0.34 um, 1 um to the sheet and 0.7 um of sheet margin on the left;
+    # expected region: ring 0.34 um, 1 um to the sheet and 0.7 um of sheet margin on the left;
     # below, the B bar of 0.4 um and 0.5 um to the sheet come in between; 6 units of 4 um at 5 um
     assert json.loads(written.read_text()) == json.loads((CASES / f"{name}.groups.json").read_text())
 

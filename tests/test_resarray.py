@@ -119,7 +119,7 @@ def test_description_of_one_cell(tmp_path):
     design = resarray.layout(name, **RESARRAYS[name])
     written = groups.write(tmp_path / f"{name}.groups.json", name, design.params["groups"])
 
-    # region by hand: x from 1400 over 8 units of 0.69 + 0.48 um less one space; six tracks
+    # expected region: x from 1400 over 8 units of 0.69 + 0.48 um less one space; six tracks
     # below from 0.7 um at 0.6 um, the poly 0.6 um above the nearest, the body 2.08 um up
     assert json.loads(written.read_text()) == json.loads((CASES / f"{name}.groups.json").read_text())
     cell, (group,) = groups.read(written)
