@@ -116,9 +116,10 @@ capacitors are ``cap_mim_m3_1``.
 
 Every PMOS that is off while the OTA runs (the enable inverter and the holding devices) has
 L = 1 um, because an L = 0.35 um device leaks 0.5 to 0.8 uA at fs and 125 C. On ``o1`` of
-``ota_nin``, a high-impedance node fed with 1.9 uA, that would be a large error current. The schematics give drain and
-source areas for two-finger units with a shared 0.34 um drain, so that the schematic
-simulations carry junction capacitance before extraction.
+``ota_nin``, a high-impedance node fed with 1.9 uA, that would be a large error current. The schematics list
+every finger and dummy as the layout draws them, with drain and source areas of 0.17 um
+times the finger width, so that the schematic simulations carry junction capacitance before
+extraction.
 
 Loop bench
 ----------
@@ -263,3 +264,38 @@ Open points
   bandwidth figures there should be checked again with these OTAs.
 * Two OTAs at about 1.3 mV each give an alpha spread of 0.0012 at 1.5 V, which leaves about
   0.0009 for the reference string within the plan's 0.0015.
+
+Layout
+------
+
+Both OTAs are assembled from the library's primitives by ``lugworm/blocks/ota.py``, each
+child in its own guard ring, and routed in one channel of 17 met4 tracks with a met3 spine
+from every child port. The NMOS rows, the resistor arrays and the Miller capacitor lie below
+the channel and the PMOS rows above it. The input pair is a common-centroid ``pair`` (ABBA),
+the degenerated mirror legs are one ABBA row whose legs are separated by off dummies, and the
+reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulling resistor
+(RZ) are each two halves joined by a block net.
+
+.. list-table:: ``signoff run signoff/vaf_osc.toml``
+   :header-rows: 1
+
+   * - Figure
+     - ``ota_pin``
+     - ``ota_nin``
+   * - Size
+     - 103.96 x 61.16 um
+     - 110.74 x 52.85 um
+   * - DRC, LVS, extraction
+     - pass, 42 devices
+     - pass, 42 devices
+   * - Loop phase margin, extracted, least at tt, ss_cold and ff_hot, 1.35 to 1.65 V
+     - 58.58 deg over both sides (ff_hot, 1.65 V)
+     -
+
+Extraction costs about 6 deg of margin. When the schematics were rewritten finger by finger,
+the schematic phase margin went from 63.71 to 64.68 deg, because of the smaller junction
+areas. The ``comp_cap_tenth`` fault cuts both Miller capacitors in the schematics and the
+layouts, and the extracted phase margin then reads -4.7 to 8.2 deg.
+
+The structure check does not see RS and RZ as matched groups, because their halves are
+chained through a block net, so their dummies and rings are not held by it.

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from lugworm import cells, groups
-from lugworm.blocks import demo_ota5
+from lugworm.blocks import demo_ota5, ota
 from lugworm.export import write_gds
 from lugworm.primitives import caparray, mirror, pair, resarray, rings
 
@@ -21,6 +21,8 @@ def designs():
     for name, params in cells.CAPARRAYS.items():
         yield name, caparray.layout(name, **params)
     yield demo_ota5.NAME, demo_ota5.layout()
+    yield "ota_pin", ota.layout_pin()
+    yield "ota_nin", ota.layout_nin()
 
 
 def main(argv):
