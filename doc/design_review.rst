@@ -16,7 +16,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - With Cint as its only feedback the integrator in the loop bench has no DC operating point. An offset of 0.5 to 1.5 mV times 60 dB of gain puts the OTA output on a rail with the second stage in triode, the probe then sees a near single-pole loop, and the Cc/10 fault can still read 50 deg.
      - High
      - In the bench only, a sub-hertz servo on the source behind Rint holds the OTA output at its working ``vc``. The bench prints the settled ``vc``, fails when it lies outside the working window, and probes at both ends of the window.
-     - ``tests/test_loop.py``: the probe on a two-pole macromodel of known margin reads within 0.01 deg, also with 5 mV of input offset. The ``comp_cap_tenth`` fault of the oscillator configuration fails the phase-margin row with ``vc`` inside the window (on the schematics, until the OTA layouts exist).
+     - ``tests/test_loop.py``: the probe on a two-pole macromodel of known margin reads within 0.01 deg, also with 5 mV of input offset. The ``comp_cap_tenth`` fault of the oscillator configuration fails the phase-margin row on the extracted OTAs with ``vc`` inside the window (-4.7 to 8.2 deg).
    * - Frequency figures are taken before the averaging loop settles (time constant about Rint Cint / 0.27, 1.9 us at tt and 2.9 us at ss and -40 C). An ``.ic`` from the solver cannot hold the final ``vc``, which moves 87 mV when the delay goes from 1.5 to 3.5 ns. Started 20 mV off, the frequency is still 0.9 % off at 2 us, and a short window biases the trim, supply and drift figures by about 0.5 % per ns of delay change.
      - High
      - Every trimmed-frequency deck needs two 1 us windows within 0.03 % or prints a failing figure at its time cap. It prints ``v(vca)`` at the start, because ngspice drops an ``.ic`` on a missing net without a message, and chains its search from the previous end state. Rint Cint is as small as the ripple allows.
@@ -52,7 +52,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - The phase margin row is meant to cover the supply dependence of the internal bias, but the loop bench holds only the OTAs and the comparator inputs. A current of about (vdd - Vgs)/R rises from 0.95/R at tt and 1.5 V to 1.5/R at ff and 1.65 V with resistors 20 % low, 1.58 times. With gm of the input pair following I and gm of the second stage following sqrt(I), unity gain moves 1.26 times closer to the second pole, and in a two-pole estimate 55 deg at nominal bias becomes 48.7 deg (51.9 deg if the input pair is in moderate inversion, gm following I to the power 0.75).
      - Medium
      - Each OTA carries its own constant-gm reference set by a ``res_high_po`` resistor, so the loop bench holds the bias generator at the same supply, temperature and corner by construction.
-     - The phase-margin row of the oscillator configurations, met on the schematics at 63.7 deg worst over the whole corner matrix (``signoff run signoff/vaf_osc_full.toml --only spec``); on the extracted layouts once they exist.
+     - The phase-margin row of the oscillator configurations, met on the extracted OTAs at 58.6 deg worst in the short form (``signoff run signoff/vaf_osc.toml``).
    * - No row runs the lowest-alpha code. The fine trim spans 0.886 to 1.135 of the typical frequency (alpha 0.264 to 0.236), and four ranges 17.4 % apart reach 0.70 to 1.45. RC 30 % high then trims near alpha 0.248 and RC 23 % low near 0.253, but RC 4 to 5 % high reaches 32 MHz at alpha 0.236 to 0.237 in one range or 0.254 to 0.255 in the next, and a trim at 27 C and 1.5 V may keep the first. The peak of ``vosca`` there is 0.629 vdd against 0.669 and 0.685 vdd, 54 and 76 mV lower at 1.35 V, so a comparator whose tail needs 180 mV passes every row at the searched codes, yet has only the plan's 160 mV at the lowest code, where its delay runs away.
      - Medium
      - The crossings force the lowest-alpha code in each range at ss, -40 C and 1.35 V, and fail when the period departs from the solver's value for that code. The crossings run is not built yet.
