@@ -292,6 +292,11 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
      - 58.58 deg over both sides (ff_hot, 1.65 V)
      -
 
+Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process
+corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V, 180 values) the least extracted phase margin
+is 57.41 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
+(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 60.16 deg, at tt.
+
 Extraction costs about 6 deg of margin. When the schematics were rewritten finger by finger,
 the schematic phase margin went from 63.71 to 64.68 deg, because of the smaller junction
 areas. The ``comp_cap_tenth`` fault cuts both Miller capacitors in the schematics and the
