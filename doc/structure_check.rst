@@ -150,7 +150,7 @@ generators and on edited copies of them, and on small resistor and capacitor arr
      - Change
      - Printed, among others
    * - ``guard_ring_removed.patch``
-     - the pair and mirror rows lose their guard ring
+     - the mirror cells (named ``mirror_*``) lose their guard ring
      - ``mirror_n_r1_l1/mirror_n_r1_l1: no closed ptap ring around the region``
    * - ``dummy_removed.patch``
      - every mirror loses its right dummy
@@ -158,6 +158,9 @@ generators and on edited copies of them, and on small resistor and capacitor arr
    * - ``pair_units_swapped.patch``
      - every pair is drawn AABB, and described so
      - ``pair_n_w4_l0p35/pair_n_w4_l0p35: centroids of A and B lie 2760.0 nm apart in x``
+   * - ``li1_jumper.patch``
+     - four ``li1`` squares in series with one head of branch A of every resistor array
+     - ``resarray_high_2x4_w1p41/resarray_high_2x4_w1p41: branch wiring spread``
 
 Limits
 ------
