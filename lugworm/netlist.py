@@ -107,21 +107,27 @@ def write_ring(name, params):
             f".ends {name}\n")
 
 
+def netlists():
+    """(cell name, netlist text) of every primitive."""
+    for kind, table in (("pair", PAIRS), ("mirror", MIRRORS)):
+        for name, params in table.items():
+            yield name, write_schematic(name, kind, params)
+    for name, params in RINGS.items():
+        yield name, write_ring(name, params)
+    for name, params in RESARRAYS.items():
+        yield name, netlist_res.write_resarray(name, params)
+    for name, params in CAPARRAYS.items():
+        yield name, netlist_cap.write_caparray(name, params)
+
+
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for kind, table in (("pair", PAIRS), ("mirror", MIRRORS)):
-        for name, params in table.items():
-            path = folder / f"{name}.spice"
-            path.write_text(write_schematic(name, kind, params))
-            written.append(path)
-    for name, params in RINGS.items():
+    for name, text in netlists():
         path = folder / f"{name}.spice"
-        path.write_text(write_ring(name, params))
+        path.write_text(text)
         written.append(path)
-    written += netlist_res.write_all(folder, RESARRAYS)
-    written += netlist_cap.write_all(folder, CAPARRAYS)
     return written
 
 

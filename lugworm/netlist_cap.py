@@ -1,8 +1,6 @@
 """Schematic netlists of the MiM unit-capacitor arrays, written from their parameters."""
 
 import math
-import sys
-from pathlib import Path
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ["ta", "tb", "bot", "bulk"]
@@ -60,27 +58,3 @@ def write_caparray(name, params):
         lines.append(f"X{prefix}{index} {top} bot {MODEL} {size}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def write_all(folder, table):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, params in table.items():
-        path = folder / f"{name}.spice"
-        path.write_text(write_caparray(name, params))
-        written.append(path)
-    return written
-
-
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python -m lugworm.netlist_cap FOLDER", file=sys.stderr)
-        return 2
-    for path in write_all(arguments[0]):
-        print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,8 +1,6 @@
 """Schematic netlists of the interleaved resistor arrays, written from their parameters."""
 
 import math
-import sys
-from pathlib import Path
 from string import ascii_uppercase
 
 MODELS = {"high": "sky130_fd_pr__res_high_po", "xhigh": "sky130_fd_pr__res_xhigh_po"}
@@ -78,28 +76,3 @@ def write_resarray(name, params):
     lines.append(f"XDUMMY1 bulk bulk bulk {card}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def write_all(folder, table):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, params in table.items():
-        path = folder / f"{name}.spice"
-        path.write_text(write_resarray(name, params))
-        written.append(path)
-    return written
-
-
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python -m lugworm.netlist_res FOLDER", file=sys.stderr)
-        return 2
-    from lugworm.cells import RESARRAYS
-    for path in write_all(arguments[0], RESARRAYS):
-        print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

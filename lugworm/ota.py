@@ -3,19 +3,17 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from lugworm import spice
+
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "low", "high")
 TIMEOUT_S = 600
@@ -128,16 +126,6 @@ class Corner:
 
 # models and runs
 
-def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise OtaError("PDK_ROOT is not set")
-    path = Path(root, LIBRARY)
-    if not path.is_file():
-        raise OtaError(f"no model library at {path}")
-    return path
-
-
 def section(path, name):
     """Cards of a library section with the files it includes given in full."""
     match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
@@ -157,7 +145,7 @@ def section(path, name):
 
 def models(corner):
     """The kit's cards for a corner; the passive corners are swapped into the transistor section."""
-    cards = section(library(), corner.process + ("_mm" if corner.seed is not None else ""))
+    cards = section(spice.library(OtaError), corner.process + ("_mm" if corner.seed is not None else ""))
     if corner.passives == "typ":
         return cards
     text = "\n".join(cards)
@@ -210,22 +198,8 @@ def parse(log):
 
 def simulate(deck_text, corner, folder, cells, timeout=TIMEOUT_S):
     """One ngspice run in its own folder; returns the figures, each a list in printed order."""
-    if shutil.which("ngspice") is None:
-        raise OtaError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    (folder / "deck.sp").write_text(runnable(deck_text, corner, cells))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise OtaError(f"ngspice ran out of time ({timeout} s) in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise OtaError(f"ngspice exited with {result.returncode} in {folder}")
+    log = spice.run(folder, runnable(deck_text, corner, cells), OtaError, timeout,
+                    init=spice.KIT + "set numdgt=10\n")
     temperatures = {float(value) for value in TEMPERATURE.findall(log)}
     if temperatures != {float(corner.temp)}:
         raise OtaError(f"the run in {folder} was at {sorted(temperatures)} C, not {corner.temp:g} C")

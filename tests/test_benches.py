@@ -1,14 +1,11 @@
 """The pair and mirror benches against known offsets and ratio errors, on the schematics."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from lugworm import netlist
+from lugworm import netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PAIR_TAGS = ["n4", "n20", "n24", "p4", "p20", "p40"]
@@ -16,37 +13,20 @@ MIRROR_TAGS = ["n1", "n2", "n4", "p1", "p2", "p4"]
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
 
 
-def models():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        pytest.fail(f"no model library at {library}")
-    return library
-
-
 def runnable(bench_text, folder, corner="tt"):
     """The bench with the kit's models and our schematics, which signoff would otherwise supply."""
     title, body = bench_text.split("\n", 1)
-    loads = [f'.lib "{models()}" {corner}']
+    loads = [f'.lib "{spice.library(AssertionError)}" {corner}']
     loads += [f'.include "{path}"' for path in netlist.write_all(folder / "spice")]
     return "\n".join([title, *loads, body])
 
 
 def simulate(deck_text, folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    deck = folder / "bench.sp"
-    deck.write_text(deck_text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
+    """The log of a run that exits 0 with no error line."""
+    log = spice.run(folder, deck_text, AssertionError, 300, name="bench.sp")
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning from checkvalid)", line)]
     assert not errors, "\n".join(errors)
-    return figures(log)
+    return log
 
 
 def figures(log):
@@ -94,7 +74,7 @@ def test_pair_reads_known_offset(tmp_path, volts):
     text = (ROOT / "benches/pair.sp").read_text()
     for tag in ("n4", "p4"):
         text = with_known_offset(text, tag, volts)
-    found = simulate(runnable(text, tmp_path), tmp_path)
+    found = figures(simulate(runnable(text, tmp_path), tmp_path))
 
     assert len(found["offset_mv"]) == len(found["offset_signed_mv"]) == len(PAIR_TAGS)
     read = dict(zip(PAIR_TAGS, zip(found["offset_mv"], found["offset_signed_mv"])))
@@ -115,7 +95,7 @@ def test_mirror_reads_known_error(tmp_path, share):
     params = dict(re.findall(r"(\w+)=(\d+)u", text))
     for tag, ratio in (("n2", 2), ("p4", 4)):
         text = with_known_error(text, tag, f"{share * ratio * int(params['iin_' + tag])}u")
-    found = simulate(runnable(text, tmp_path), tmp_path)
+    found = figures(simulate(runnable(text, tmp_path), tmp_path))
 
     assert len(found["error_pct"]) == len(found["error_signed_pct"]) == len(MIRROR_TAGS)
     read = dict(zip(MIRROR_TAGS, zip(found["error_pct"], found["error_signed_pct"])))

@@ -2,19 +2,17 @@
 
 import itertools
 import json
-import os
 import re
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from lugworm import groups, netlist_cap
+from lugworm import groups, netlist_cap, spice
 from lugworm.primitives import caparray
 from lugworm.cells import CAPARRAYS
 from lugworm.tech.templates import MimUnit
-from test_benches import figures, models
+from test_benches import figures, runnable, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases") / "caparray"
@@ -204,28 +202,6 @@ def test_bench_cells_match_the_library():
             assert counts[(letter, tag)] == params["rows"] * params["columns"].count(letter.upper()), name
 
 
-def runnable(bench_text, folder, corner="tt"):
-    """The bench with the kit's models and our schematics, which signoff would otherwise supply."""
-    title, body = bench_text.split("\n", 1)
-    loads = [f'.lib "{models()}" {corner}']
-    loads += [f'.include "{path}"' for path in netlist_cap.write_all(folder / "spice", CAPARRAYS)]
-    return "\n".join([title, *loads, body])
-
-
-def simulate(deck_text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "bench.sp").write_text(deck_text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
-    assert not errors, "\n".join(errors)
-    return log
-
-
 def run_bench(text, folder):
     log = simulate(runnable(text, folder), folder)
     found = figures(log)
@@ -306,7 +282,7 @@ def test_hand_calculation_refuses_missing_corner(tmp_path):
 
 
 def test_schematic_bench_against_hand_calculation(tmp_path):
-    library = models()
+    library = spice.library(AssertionError)
     factor = corner_factor(library, "tt")
     area, offset = mim_terms(library.parent / "continuous/parameters_cap_nom.spice", factor)
 

@@ -1,5 +1,6 @@
 import pytest
 
+from lugworm import spice
 from lugworm.sizing import choice, ideal
 
 NAMES = ["two_alpha0.20", "two_alpha0.25", "two_alpha0.30", "single_alpha0.20", "single_alpha0.25",
@@ -72,7 +73,7 @@ def test_run_without_settled_figure_fails(tmp_path, monkeypatch):
         stdout = "period_ns = 31.25\n"
         stderr = ""
 
-    monkeypatch.setattr(ideal.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(ideal.BenchError, match="no settled period"):
         ideal.run(tmp_path / "run", "two_integrator.sp", {})
 

@@ -1,10 +1,7 @@
 """Resistor array: parameter limits, common centroid, description, schematic and bench."""
 
 import json
-import os
 import re
-import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
@@ -13,11 +10,11 @@ import pytest
 from lugworm import groups, netlist_res
 from lugworm.primitives import resarray
 from lugworm.cells import RESARRAYS
+from test_benches import figures, runnable, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases") / "resarray"
 BASE = dict(kind="high", w=1.41, l=4.0, resistors=2, units=2)
-FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
 
 
 def centroids(order):
@@ -174,32 +171,10 @@ def test_schematic_refuses_missing_parameter():
 
 # bench
 
-def models():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        pytest.fail(f"no model library at {library}")
-    return library
-
-
-def run_bench(text, folder):
-    """The bench on our schematics at tt, with what signoff would otherwise supply."""
+def with_supply(text):
+    """The bench at 1.5 V, which signoff would otherwise supply."""
     title, body = text.split("\n", 1)
-    loads = [f'.lib "{models()}" tt', ".param vdd=1.5"]
-    loads += [f'.include "{path}"' for path in netlist_res.write_all(folder / "spice", RESARRAYS)]
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "bench.sp").write_text("\n".join([title, *loads, body]))
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=300)
-    log = result.stdout + result.stderr
-    found = {}
-    for line in log.splitlines():
-        if match := FIGURE.match(line):
-            found.setdefault(match[1], []).append(float(match[2]))
-    return result.returncode, log, found
+    return f"{title}\n.param vdd=1.5\n{body}"
 
 
 def with_known_error(text, tag, letter, share):
@@ -222,9 +197,7 @@ def test_bench_reads_known_ratio_errors(tmp_path, shares):
     text = (ROOT / "benches/resarray.sp").read_text()
     for (tag, letter), share in shares.items():
         text = with_known_error(text, tag, letter, share)
-    code, log, found = run_bench(text, tmp_path)
-    assert code == 0, log[-3000:]
-    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
+    found = figures(simulate(runnable(with_supply(text), tmp_path), tmp_path))
     assert len(found["ratio_error_pct"]) == len(found["ratio_error_signed_pct"]) == 3
     read = dict(zip(["h24", "x22", "h32"], zip(found["ratio_error_pct"], found["ratio_error_signed_pct"])))
 
@@ -241,5 +214,5 @@ def test_bench_reads_known_ratio_errors(tmp_path, shares):
 def test_bench_with_a_missing_branch_source_reports_an_error(tmp_path):
     text = (ROOT / "benches/resarray.sp").read_text()
     text = text.replace("Vc_h32 c1_h32 0 {vdd}\n", "")
-    code, log, found = run_bench(text, tmp_path)
-    assert code != 0 or re.search(r"(?mi)^\s*error", log), log[-3000:]
+    with pytest.raises(AssertionError):
+        simulate(runnable(with_supply(text), tmp_path), tmp_path)

@@ -1,11 +1,6 @@
 """Five-transistor OTA assembled from a pair, a PMOS mirror load and an NMOS tail mirror."""
 
-import sys
-from pathlib import Path
-
-from lugworm import groups
 from lugworm.blocks import assemble as A
-from lugworm.export import write_gds
 from lugworm.primitives import mirror, pair
 
 NAME = "demo_ota5"
@@ -43,17 +38,3 @@ def layout(name=NAME):
                 A.Child("pair", differential, pair_x, 0, NETS["pair"]),
                 A.Child("load", load, load_x, load_y, NETS["load"])]
     return A.assemble(name, children, PORTS, channel=channel, order=ORDER)
-
-
-def main(arguments):
-    folder = Path(arguments[0] if arguments else "build/gds")
-    folder.mkdir(parents=True, exist_ok=True)
-    design = layout()
-    write_gds(design, folder / f"{NAME}.gds")
-    groups.write(folder / f"{NAME}.groups.json", NAME, design.params["groups"])
-    print(f"{NAME}: {design.params['width'] / 1000:.2f} x {design.params['height'] / 1000:.2f} um")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

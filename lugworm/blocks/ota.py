@@ -1,16 +1,12 @@
 """Integrator OTAs ota_pin and ota_nin, assembled from rows, pairs, mirrors, resistor arrays and a MiM unit."""
 
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from lugworm import groups
 from lugworm.blocks import assemble as A
-from lugworm.export import write_gds
 from lugworm.groups import Group
 from lugworm.primitives import mirror, pair, resarray, rings
 from lugworm.primitives.row import RowSpec, build_row, label
@@ -392,18 +388,3 @@ def schematic_lines(name):
     if name not in PLANS:
         raise OtaError(f"unknown OTA {name!r}, use one of {sorted(PLANS)}")
     return {p.name: p.lines for p in PLANS[name]()}
-
-
-def main(arguments):
-    folder = Path(arguments[0] if arguments else "build/gds")
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in PLANS:
-        design = layout(name)
-        write_gds(design, folder / f"{name}.gds")
-        groups.write(folder / f"{name}.groups.json", name, design.params["groups"])
-        print(f"{name}: {design.params['width'] / 1000:.2f} x {design.params['height'] / 1000:.2f} um")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,8 +1,7 @@
 """One MOS row of matched devices in a guard ring, routed on met1 stubs and met2 tracks."""
 
-import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect, Text
+from laygo2.object.physical import Pin, Text
 
 from lugworm.groups import Group
 from lugworm.primitives import rings

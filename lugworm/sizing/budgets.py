@@ -2,17 +2,14 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from lugworm import spice
 from lugworm.sizing import choice
 
 DECKS = Path(__file__).resolve().parents[2] / "benches" / "budget"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT_S = 300
 
@@ -49,13 +46,7 @@ class BudgetError(Exception):
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BudgetError("PDK_ROOT is not set")
-    path = Path(root, LIBRARY)
-    if not path.is_file():
-        raise BudgetError(f"no model library at {path}")
-    return path
+    return spice.library(BudgetError)
 
 
 def runnable(deck_text, process, temp_c, vdd=None, models=None):
@@ -109,26 +100,11 @@ def require(figures, names):
 
 def simulate(deck, process, temp_c, folder, vdd=None):
     """One ngspice run of a budget deck at a corner; returns its figures."""
-    if shutil.which("ngspice") is None:
-        raise BudgetError("ngspice is not on PATH")
     deck = Path(deck)
     if not deck.is_file():
         raise BudgetError(f"no deck at {deck}")
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(runnable(deck.read_text(), process, temp_c, vdd))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BudgetError(f"ngspice ran out of time ({TIMEOUT_S} s) on {deck.name} at {process} {temp_c} C")
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BudgetError(f"ngspice exited with {result.returncode} on {deck.name} at {process} {temp_c} C")
+    log = spice.run(folder, runnable(deck.read_text(), process, temp_c, vdd), BudgetError, TIMEOUT_S)
 
     figures = parse_figures(log)
     require(figures, ["temp_c", "vdd"])

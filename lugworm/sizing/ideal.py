@@ -4,11 +4,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from lugworm import spice
 from lugworm.sizing import choice
 from lugworm.sizing import period as p
 from lugworm.sizing import reader
@@ -52,23 +52,14 @@ def parse(log):
 
 
 def run(folder, name, params):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text(deck(name, params))
-    env = dict(os.environ, PYTHONPATH=str(ROOT),
+    env = dict(PYTHONPATH=str(ROOT),
                PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
-    try:
-        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env, text=True,
-                                capture_output=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder.name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    log = spice.run(folder, deck(name, params), BenchError, TIMEOUT_S, name="bench.sp",
+                    init="set num_threads=1\n", env=env)
     figures = parse(log)
 
     # ngspice ignores the reader's exit status, so a run counts only with its own figures
-    if result.returncode != 0 or figures.get("settled") != 1 or "period_ns" not in figures:
+    if figures.get("settled") != 1 or "period_ns" not in figures:
         raise BenchError(f"{folder.name}: no settled period, see {folder / 'run.log'}")
     if name.startswith("two_"):
         figures["ripple_mv"] = ripple_mv(folder / "waveform.txt")

@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -14,6 +11,7 @@ from string import Template
 
 import numpy as np
 
+from lugworm import spice
 from lugworm.sizing import choice
 
 from lugworm.tech import KitError
@@ -63,16 +61,6 @@ def kit_named(name):
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}, expected one of {sorted(KITS)}")
     return KITS[name]
-
-
-def library_path(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root) / kit.library
-    if not path.is_file():
-        raise KitError(f"no model library at {path}")
-    return path
 
 
 @dataclass(frozen=True)
@@ -306,27 +294,12 @@ def simulate(strings, corner, folder, kit="sky130", card_tc=False, sweep=SWEEP_C
         raise ValueError("no resistor string to simulate")
     if corner not in spec.sections:
         raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(spec.sections)}")
-    library = library_path(spec)
-    program = shutil.which("ngspice")
-    if program is None:
-        raise SimulationError("ngspice is not on PATH")
+    library = spice.library(KitError, spec.library)
     deck = write_deck(strings, library, spec.sections[corner], spec, card_tc, sweep)
 
     Path(folder).mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix=f"tc_{corner}_", dir=folder))
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset rndseed=1\n")
-    (run / "deck.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([program, "-b", "deck.sp"], cwd=run, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {TIMEOUT_S} s in {run}") from None
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
-
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {run}:\n{log[-2000:]}")
+    log = spice.run(run, deck, SimulationError, TIMEOUT_S, init=spice.KIT + "set rndseed=1\n")
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|warning from checkvalid)", line, re.I)]
     if errors:
         raise SimulationError(f"ngspice reported errors in {run}:\n" + "\n".join(errors))

@@ -37,6 +37,27 @@ def cut_row(x0, x1, y0, y1, size, space, layer_name):
     return [rect(c.xy[0][1], c.xy[0][0], c.xy[1][1], c.xy[1][0], layer_name) for c in cuts]
 
 
+def template(name, cellname, elements, bbox, pins, fixed=None):
+    """A laygo2 template whose instances carry the rectangles that elements(params) draws.
+
+    fixed: parameters that the template sets itself, such as the flavour.
+    """
+    def full(params):
+        return dict(params, **fixed) if fixed else params
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        params = full(params)
+        box = bbox(params)
+        return VirtualInstance(
+            name=name, libname="lugworm", cellname=cellname(params), xy=np.array([0, 0]),
+            native_elements={f"e{index}": e for index, e in enumerate(elements(params))},
+            shape=shape, pitch=pitch, unit_size=box[1] - box[0], pins=pins(params),
+            transform=transform, params=params)
+
+    return UserDefinedTemplate(name=name, bbox_func=lambda p: bbox(full(p)),
+                               pins_func=lambda p: pins(full(p)), generate_func=generate)
+
+
 class MosRow:
     """Geometry of one row of gates of equal w and l, dummies included.
 
@@ -152,25 +173,10 @@ def _mos_pins(params):
     return pins
 
 
-def _mos_generate(flavour):
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        params = dict(params, flavour=flavour)
-        row = _mos_params(params)
-        elements = {f"e{index}": element for index, element in enumerate(row.elements())}
-        return VirtualInstance(
-            name=name, libname="lugworm", cellname=f"{flavour}mos_lvt", xy=np.array([0, 0]),
-            native_elements=elements, shape=shape, pitch=pitch,
-            unit_size=_mos_bbox(params)[1] - _mos_bbox(params)[0],
-            pins=_mos_pins(params), transform=transform, params=params)
-    return generate
-
-
-nmos_lvt = UserDefinedTemplate(
-    name="nmos_lvt", bbox_func=lambda p: _mos_bbox(dict(p, flavour="n")),
-    pins_func=lambda p: _mos_pins(dict(p, flavour="n")), generate_func=_mos_generate("n"))
-pmos_lvt = UserDefinedTemplate(
-    name="pmos_lvt", bbox_func=lambda p: _mos_bbox(dict(p, flavour="p")),
-    pins_func=lambda p: _mos_pins(dict(p, flavour="p")), generate_func=_mos_generate("p"))
+nmos_lvt, pmos_lvt = (
+    template(f"{flavour}mos_lvt", lambda p: f"{p['flavour']}mos_lvt",
+             lambda p: _mos_params(p).elements(), _mos_bbox, _mos_pins, fixed={"flavour": flavour})
+    for flavour in "np")
 
 
 # tap strips
@@ -209,22 +215,6 @@ def tap_elements(kind, length, vertical, skip=0):
     return r
 
 
-def _tap_generate(kind):
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        vertical = params.get("vertical", False)
-        length = snap(params["length"])
-        elements = {f"e{index}": element for index, element in
-                    enumerate(tap_elements(kind, length, vertical, params.get("skip", 0)))}
-        size = [TAP, length] if vertical else [length, TAP]
-        pin_xy = [[85, 0], [255, length]] if vertical else [[0, 85], [length, 255]]
-        pins = {"tap": Pin(xy=pin_xy, layer=["met1", "pin"], netname="tap")}
-        return VirtualInstance(
-            name=name, libname="lugworm", cellname=kind, xy=np.array([0, 0]),
-            native_elements=elements, shape=shape, pitch=pitch, unit_size=size,
-            pins=pins, transform=transform, params=params)
-    return generate
-
-
 def _tap_bbox(params):
     length = snap(params["length"])
     if params.get("vertical", False):
@@ -232,10 +222,18 @@ def _tap_bbox(params):
     return np.array([[0, 0], [length, TAP]])
 
 
-ptap = UserDefinedTemplate(name="ptap", bbox_func=_tap_bbox, pins_func=lambda p: {},
-                           generate_func=_tap_generate("ptap"))
-ntap = UserDefinedTemplate(name="ntap", bbox_func=_tap_bbox, pins_func=lambda p: {},
-                           generate_func=_tap_generate("ntap"))
+def _tap_pins(params):
+    length = snap(params["length"])
+    xy = [[85, 0], [255, length]] if params.get("vertical", False) else [[0, 85], [length, 255]]
+    return {"tap": Pin(xy=xy, layer=["met1", "pin"], netname="tap")}
+
+
+ptap, ntap = (
+    template(kind, lambda p, kind=kind: kind,
+             lambda p, kind=kind: tap_elements(kind, snap(p["length"]), p.get("vertical", False),
+                                               p.get("skip", 0)),
+             _tap_bbox, _tap_pins)
+    for kind in ("ptap", "ntap"))
 
 
 # vias, centred on the origin
@@ -262,15 +260,8 @@ def via_elements(kind, lower_vertical=True, upper_vertical=False):
 
 
 def _via_template(kind, lower_vertical=True, upper_vertical=False):
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        elements = {f"e{index}": element for index, element in
-                    enumerate(via_elements(kind, lower_vertical, upper_vertical))}
-        return VirtualInstance(
-            name=name, libname="lugworm", cellname=kind, xy=np.array([0, 0]),
-            native_elements=elements, shape=shape, pitch=pitch, unit_size=[0, 0],
-            pins={}, transform=transform, params=params)
-    return UserDefinedTemplate(name=kind, bbox_func=lambda p: np.array([[0, 0], [0, 0]]),
-                               pins_func=lambda p: {}, generate_func=generate)
+    return template(kind, lambda p: kind, lambda p: via_elements(kind, lower_vertical, upper_vertical),
+                    lambda p: np.array([[0, 0], [0, 0]]), lambda p: {})
 
 
 via1 = _via_template("via1")
@@ -391,25 +382,10 @@ def _res_pins(params):
     return pins
 
 
-def _res_generate(kind):
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        params = dict(params, kind=kind)
-        unit = _res_unit(params)
-        elements = {f"e{index}": element for index, element in enumerate(unit.elements())}
-        return VirtualInstance(
-            name=name, libname="lugworm", cellname=f"res_{kind}_po", xy=np.array([0, 0]),
-            native_elements=elements, shape=shape, pitch=pitch,
-            unit_size=_res_bbox(params)[1] - _res_bbox(params)[0],
-            pins=_res_pins(params), transform=transform, params=params)
-    return generate
-
-
-res_high_po = UserDefinedTemplate(
-    name="res_high_po", bbox_func=lambda p: _res_bbox(dict(p, kind="high")),
-    pins_func=lambda p: _res_pins(dict(p, kind="high")), generate_func=_res_generate("high"))
-res_xhigh_po = UserDefinedTemplate(
-    name="res_xhigh_po", bbox_func=lambda p: _res_bbox(dict(p, kind="xhigh")),
-    pins_func=lambda p: _res_pins(dict(p, kind="xhigh")), generate_func=_res_generate("xhigh"))
+res_high_po, res_xhigh_po = (
+    template(f"res_{kind}_po", lambda p: f"res_{p['kind']}_po", lambda p: _res_unit(p).elements(),
+             _res_bbox, _res_pins, fixed={"kind": kind})
+    for kind in ("high", "xhigh"))
 
 
 # MiM units: a cap_mim_m3_1 square on its own met3 plate, top plate taken up through via3
@@ -499,15 +475,5 @@ def _mim_pins(params):
     return pins
 
 
-def _mim_generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-    unit = _mim_unit(params)
-    elements = {f"e{index}": element for index, element in enumerate(unit.elements())}
-    return VirtualInstance(
-        name=name, libname="lugworm", cellname=f"mim_{unit.kind}", xy=np.array([0, 0]),
-        native_elements=elements, shape=shape, pitch=pitch,
-        unit_size=_mim_bbox(params)[1] - _mim_bbox(params)[0],
-        pins=_mim_pins(params), transform=transform, params=params)
-
-
-mim_unit = UserDefinedTemplate(name="mim_unit", bbox_func=_mim_bbox, pins_func=_mim_pins,
-                               generate_func=_mim_generate)
+mim_unit = template("mim_unit", lambda p: f"mim_{_mim_unit(p).kind}", lambda p: _mim_unit(p).elements(),
+                    _mim_bbox, _mim_pins)
