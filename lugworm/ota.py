@@ -23,6 +23,8 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 FAILURE = re.compile(r"^\s*(Error\b|Warning from checkvalid|.*\bfailed!|.*could not find a valid model"
                      r"|.*singular matrix|.*[Tt]imestep too small)")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+SHOWN = re.compile(r"^\s*(device|id)\s+(.*)$")
+FINGER = re.compile(r"^m\.xdut\.x(\w+?)_(\d+)\.")  # ngspice cuts names at 20 characters
 
 # each OTA at the middle of its reference range and threshold window
 OTAS = {
@@ -64,11 +66,14 @@ meas ac ugf when gain=0 fall=last
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
 
-* open the DC feedback and sweep the input by 1 mV either side of balance
-let low = op1.offset/1000 - 1m
-let high = op1.offset/1000 + 1m
+* open the DC feedback and sweep the input either side of balance, far enough for the
+* output to reach both rails at the DC gain
+let half = 3/10^(a0_db/20)
+let low = op1.offset/1000 - half
+let high = op1.offset/1000 + half
+let step = half/1000
 alter eservo gain = 0
-dc vac $&low $&high 1u
+dc vac $&low $&high $&step
 wrdata transfer.txt v(out)
 .endc
 .end
@@ -206,6 +211,40 @@ def simulate(deck_text, corner, folder, cells, timeout=TIMEOUT_S):
     return parse(log)
 
 
+def device_currents(log):
+    """Drain current (uA) of each device of the cell under test, summed over its fingers.
+
+    Reads the tables of 'show m : id'.
+    """
+    currents, names = {}, None
+    for line in log.splitlines():
+        match = SHOWN.match(line)
+        if not match:
+            continue
+        fields = match[2].split()
+        if match[1] == "device":
+            names = fields
+            continue
+        if names is None or len(fields) != len(names):
+            raise OtaError(f"an id line without its device line: {line.strip()!r}")
+        for name, value in zip(names, fields):
+            finger = FINGER.match(name)
+            if not finger:
+                raise OtaError(f"device {name} is no finger of the cell under test")
+            try:
+                current = float(value)
+            except ValueError:
+                raise OtaError(f"device {name} has no current: {value!r}") from None
+            device = finger[1].upper()
+            currents[device] = currents.get(device, 0.0) + 1e6 * current
+        names = None
+    if names is not None:
+        raise OtaError("a device line without its id line")
+    if not currents:
+        raise OtaError("the log holds no device currents")
+    return currents
+
+
 def require(figures, names, count=1):
     for name in names:
         if len(figures.get(name, [])) != count:
@@ -290,11 +329,16 @@ def cell_path(cell):
     return ROOT / "cells" / f"{cell}.spice"
 
 
-def open_loop(cell, corner, folder, cells=None):
-    """Gain, UGF, current, input offset and swing of one OTA with its output at mid-window."""
+def open_loop(cell, corner, folder, cells=None, currents=False):
+    """Gain, UGF, current, input offset and swing of one OTA with its output at mid-window.
+
+    currents: also the drain current of each device at the operating point.
+    """
     settings = OTAS[cell]
     deck = OPEN_LOOP.format(cell=cell, vdd=corner.vdd, load=LOAD, reference=settings["reference"],
                             target=settings["target"])
+    if currents:
+        deck = deck.replace("\nop\n", "\nop\nshow m : id\n", 1)
     figures = simulate(deck, corner, folder, cells or [cell_path(cell)])
     require(figures, ["idd_ua", "offset_mv", "a0_db", "ugf_mhz"])
     low, high = swing(*transfer(Path(folder) / "transfer.txt"))
@@ -302,6 +346,8 @@ def open_loop(cell, corner, folder, cells=None):
     row.update(cell=cell, corner=corner.name, swing_low=low / corner.vdd, swing_high=high / corner.vdd)
     window = settings["window"]
     row["covers_window"] = int(row["swing_low"] <= window[0] and row["swing_high"] >= window[1])
+    if currents:
+        row["currents"] = device_currents((Path(folder) / "run.log").read_text())
     return row
 
 
@@ -332,8 +378,10 @@ def matrix(supplies=(1.35, 1.65), temps=(-40, 27, 125), passives=("typ",)):
 
 def command_char(arguments):
     folder = Path(arguments.folder)
-    corners = matrix(passives=tuple(arguments.passives)) + [Corner("tt", 27, 1.5)]
-    tasks = [(open_loop, (cell, corner, folder / "char" / cell / corner.name)) for cell in OTAS for corner in corners]
+    nominal = Corner("tt", 27, 1.5)
+    corners = matrix(passives=tuple(arguments.passives)) + [nominal]
+    tasks = [(open_loop, (cell, corner, folder / "char" / cell / corner.name, None, corner == nominal))
+             for cell in OTAS for corner in corners]
     rows = parallel(tasks, arguments.jobs)
     print("| cell | corner | A0 (dB) | UGF (MHz) | offset (mV) | swing (vdd) | current (uA) |")
     print("|---|---|---|---|---|---|---|")
@@ -344,7 +392,10 @@ def command_char(arguments):
     failed = False
     for cell in OTAS:
         own = [row for row in rows if row["cell"] == cell]
-        typical = next(row for row in own if row["corner"] == Corner("tt", 27, 1.5).name)
+        typical = next(row for row in own if row["corner"] == nominal.name)
+        print(f"{cell}: drain currents at tt 27 C 1.5 V (uA): "
+              + ", ".join(f"{device} {current:.3f}" for device, current in sorted(typical["currents"].items())
+                          if not device.startswith("D_")))
         gain, ugf = worst(own, "a0_db"), worst(own, "ugf_mhz")
         low, high = worst(own, "swing_low", highest=True), worst(own, "swing_high")
         offsets = [row["offset_mv"] for row in own]

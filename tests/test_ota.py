@@ -10,6 +10,7 @@ from lugworm import ota
 
 ROOT = Path(__file__).resolve().parents[1]
 MACROMODEL = ROOT / "tests/cases/loop/two_pole.spice"
+OTA_CASES = ROOT / "tests/cases/ota"
 TYPICAL = ota.Corner("tt", 27, 1.5)
 DECK = "title\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
 
@@ -237,3 +238,44 @@ def test_enable_holds_output_and_bias_starts(tmp_path, cell, held_mv):
     row = ota.supply_ramp(cell, TYPICAL, tmp_path)
     assert row["held_mv"] == pytest.approx(held_mv, abs=5.0)
     assert 5.0 < row["idd_ua"] < 15.0
+
+
+# device currents from 'show m : id'
+
+def test_device_currents_sum_fingers():
+    currents = ota.device_currents((OTA_CASES / "show_two_devices.txt").read_text())
+    assert currents == {"MP5": pytest.approx(1.408726), "MN6": pytest.approx(1.0643)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("show_garbled.txt", "no current"),
+    ("show_short_row.txt", "without its device line"),
+    ("show_cut_name.txt", "no finger"),
+    ("show_no_id.txt", "without its id line"),
+])
+def test_unreadable_device_table_fails(case, message):
+    with pytest.raises(ota.OtaError, match=message):
+        ota.device_currents((OTA_CASES / case).read_text())
+
+
+def test_log_without_device_table_fails():
+    with pytest.raises(ota.OtaError, match="no device currents"):
+        ota.device_currents("idd_ua = 9.04\n")
+
+
+def test_device_currents_add_up_to_the_supply_current(tmp_path):
+    row = ota.open_loop("ota_pin", TYPICAL, tmp_path / "run", currents=True)
+    fed_from_vdd = ("MB3", "MB4", "MS2", "MP5", "MP7", "MI2", "MH2")
+    assert sum(row["currents"][device] for device in fed_from_vdd) == pytest.approx(row["idd_ua"], rel=0.005)
+
+
+def test_swing_of_a_low_gain_macromodel_is_bounded(tmp_path):
+    # 50 dB: a sweep of 1 mV either side would move the output by only 0.3 V
+    text = MACROMODEL.read_text().replace("a0=1e4", "a0=316").replace("f2=15meg", "f2=1g")
+    text = text.replace("top=0.99", "top=0.9").replace("bottom=0.01", "bottom=0.1")
+    cell = tmp_path / "macromodel.spice"
+    cell.write_text(text)
+    row = ota.open_loop("ota_pin", TYPICAL, tmp_path / "run", [cell])
+    assert row["a0_db"] == pytest.approx(50.0, abs=0.05)
+    assert row["swing_low"] == pytest.approx(0.1, abs=0.01)
+    assert row["swing_high"] == pytest.approx(0.9, abs=0.01)
