@@ -12,7 +12,7 @@ switched off by pulling its gate to the rail.
 Each OTA carries its own bias, a constant-gm reference whose current is set by a
 ``res_high_po`` resistor, so the loop bench holds the bias generator with its supply,
 temperature and process dependence. In a constant-gm reference the transconductance follows
-1/Rs, and the OTAs' unity-gain frequency stays within 17.5 to 29.2 MHz over the corners
+1/Rs, and the OTAs' unity-gain frequency stays within 14.9 to 22.1 MHz over the corners
 below. The start-up pull-up has its gate on ``bn``, so it is fully on while the reference is
 dead and carries about 0.13 uA once it runs.
 
@@ -27,8 +27,9 @@ PMOS pair of ``ota_pin`` has its n-well on ``vdd``. The body effect lifts the ta
 0.1 V, and without it the pair leaves saturation at fs, 125 C and the lowest reference,
 where the PMOS threshold nearly vanishes.
 
-Sizes are W/L in um. Resistors are ``res_high_po_0p35`` units (about 1 kOhm per um), and
-capacitors are ``cap_mim_m3_1``.
+Sizes are W/L in um. Resistors are ``res_high_po_0p35`` units in series (about 1 kOhm per um
+of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1``. The currents are drain currents summed over the fingers, as
+``python -m lugworm.ota char build/ota`` prints them for tt, 27 C and 1.5 V.
 
 .. list-table:: ``ota_pin``
    :header-rows: 1
@@ -40,9 +41,9 @@ capacitors are ``cap_mim_m3_1``.
    * - MB1, MB2
      - nfet 2/2, 8/2
      - reference core, 4:1
-     - 1.13 uA, 1.10 uA
+     - 0.94 uA, 0.90 uA
    * - RS
-     - l = 65 (65 kOhm)
+     - 8 units of l = 8.125
      - sets the reference current
      -
    * - MB3, MB4
@@ -56,21 +57,21 @@ capacitors are ``cap_mim_m3_1``.
    * - MP5
      - pfet 16/2
      - tail
-     - 3.58 uA
+     - 2.82 uA
    * - MP1, MP2
      - pfet 40/4, n-well on vdd
      - input pair (``inm``, ``inp``)
-     - 1.79 uA each
+     - 1.41 uA each
    * - MN3, MN4
-     - nfet 32/1 with R3, R4 of l = 39.3 (40 kOhm)
+     - nfet 32/1 with R3, R4 of 4 units of l = 9.825
      - degenerated mirror
      -
    * - MN6, MP7
      - nfet 8/0.5, pfet 24/2
      - second stage
-     - 5.42 uA
+     - 4.26 uA
    * - CC, RZ
-     - 8 x 8 (133 fF), l = 20 (21 kOhm)
+     - 8 x 8 (133 fF), 4 units of l = 5
      - Miller capacitor, nulling resistor
      -
    * - MI1, MI2, MH1, MH2
@@ -88,25 +89,25 @@ capacitors are ``cap_mim_m3_1``.
    * - MB1 to MB4, RS, MS1 to MS3
      - as in ``ota_pin``
      - reference and start-up
-     - 1.13 uA, 1.10 uA, 0.13 uA
+     - 0.94 uA, 0.90 uA, 0.13 uA
    * - MN5
      - nfet 6/2
      - tail
-     - 3.88 uA
+     - 3.09 uA
    * - MN1, MN2
      - nfet 24/2
      - input pair (``inm``, ``inp``)
-     - 1.94 uA each
+     - 1.55 uA each
    * - MP3, MP4
-     - pfet 32/1 with R3, R4 of l = 29.3 (30 kOhm) to ``vdd``
+     - pfet 32/1 with R3, R4 of 4 units of l = 7.325 to ``vdd``
      - degenerated mirror
      -
    * - MP6, MN7
      - pfet 24/1, nfet 8/2
      - second stage
-     - 5.36 uA
+     - 4.12 uA
    * - CC, RZ
-     - 10 x 10 (206 fF), l = 20 (21 kOhm)
+     - 10 x 10 (206 fF), 4 units of l = 5
      - Miller capacitor, nulling resistor
      -
    * - MI1, MI2, MH1, MH2
@@ -116,8 +117,8 @@ capacitors are ``cap_mim_m3_1``.
 
 Every PMOS that is off while the OTA runs (the enable inverter and the holding devices) has
 L = 1 um, because an L = 0.35 um device leaks 0.5 to 0.8 uA at fs and 125 C. On ``o1`` of
-``ota_nin``, a high-impedance node fed with 1.9 uA, that would be a large error current. The schematics list
-every finger and dummy as the layout draws them, with drain and source areas of 0.17 um
+``ota_nin``, a high-impedance node fed with 1.55 uA, that would be a large error current. The
+schematics list every finger and dummy as the layout draws them, with drain and source areas of 0.17 um
 times the finger width, so that the schematic simulations carry junction capacitance before
 extraction.
 
@@ -170,13 +171,13 @@ Results
 
 The open-loop figures come from ``python -m lugworm.ota char build/ota``, which holds the
 output at mid-window with a DC servo and loads it with 150 fF, at the five process corners,
--40, 27 and 125 C and 1.35 and 1.65 V, plus tt at 27 C and 1.5 V. The swing is the output range
-over which the DC gain stays within 6 dB of its peak. Offsets come from
+-40, 27 and 125 C and 1.35 and 1.65 V, plus tt at 27 C and 1.5 V (62 runs). The swing is the
+output range over which the DC gain stays within 6 dB of its peak. Offsets come from
 ``python -m lugworm.ota offset build/ota`` with the kit's ``tt_mm`` section and fixed seeds,
-and the phase margins from ``signoff sim`` with the loop bench on the schematics, at the
-five process corners at -40, 27 and 125 C with typical passives, and at -40 and 125 C with
-resistors and capacitors both low and both high, each at 1.35, 1.5 and 1.65 V
-(105 runs, 420 values).
+and the schematic phase margins from ``signoff sim signoff/vaf_osc_full.toml loop --schematic
+--at temp=-40,27,125 --at vdd=1.35,1.5,1.65``: the five corners of the full configuration,
+each passive corner with its transistor corner, at every temperature and supply (45 runs,
+180 values).
 
 .. list-table::
    :header-rows: 1
@@ -185,85 +186,71 @@ resistors and capacitors both low and both high, each at 1.35, 1.5 and 1.65 V
      - ``ota_pin``
      - ``ota_nin``
    * - DC gain, tt 27 C 1.5 V
-     - 74.4 dB
-     - 67.5 dB
+     - 74.3 dB
+     - 66.9 dB
    * - DC gain, least
-     - 61.0 dB (fs, 125 C, 1.35 V)
-     - 59.1 dB (fs, 125 C, 1.35 V)
+     - 60.7 dB (fs, 125 C, 1.35 V)
+     - 54.1 dB (fs, 125 C, 1.35 V)
    * - Unity-gain frequency with 150 fF, tt
-     - 22.4 MHz
-     - 22.6 MHz
+     - 18.2 MHz
+     - 18.4 MHz
    * - Unity-gain frequency, least
-     - 18.2 MHz (sf, -40 C, 1.35 V)
-     - 17.5 MHz (ff, 125 C, 1.35 V)
-   * - Loop phase margin, tt 27 C 1.5 V
-     - 73.0 deg at 6.8 MHz
-     - 66.9 deg at 11.4 MHz
-   * - Loop phase margin, least
-     - 69.1 deg (ss, 125 C, passives low, 1.65 V, top of window)
-     - 63.5 deg (tt, 125 C, passives low, 1.65 V, bottom of window)
-   * - Loop phase margin, least with typical passives
-     - 70.3 deg (fs, 125 C, 1.65 V)
-     - 65.8 deg (fs, 27 C, 1.5 V)
+     - 15.4 MHz (ff, -40 C, 1.35 V)
+     - 14.9 MHz (ff, 125 C, 1.35 V)
+   * - Loop phase margin on the schematic, tt 27 C 1.5 V
+     - 74.2 deg at 5.7 MHz
+     - 66.6 deg at 9.3 MHz
+   * - Loop phase margin on the schematic, least
+     - 70.1 deg (sf_rc_low, 125 C, 1.65 V)
+     - 64.0 deg (ff_rc_low, 27 C, 1.65 V)
    * - Output swing, narrowest
-     - 0.181 to 0.792 vdd (fs, 125 C, 1.35 V)
-     - 0.164 (fs) to 0.805 vdd (ss), both at 125 C and 1.35 V
+     - 0.153 (fs) to 0.786 vdd (ss), both at 125 C and 1.35 V
+     - 0.162 (fs) to 0.789 vdd (ss), both at 125 C and 1.35 V
    * - Supply current, tt 27 C 1.5 V
-     - 11.34 uA
-     - 11.58 uA
+     - 9.04 uA
+     - 9.18 uA
    * - Supply current, largest
-     - 15.73 uA (fs, 125 C, 1.65 V)
-     - 13.75 uA (fs, 125 C, 1.65 V)
+     - 12.29 uA (ss, 125 C, 1.65 V)
+     - 11.79 uA (fs, 125 C, 1.65 V)
    * - Systematic input offset over all corners
-     - -0.06 to 0.40 mV
-     - -0.32 to 0.19 mV
+     - 0.30 to 1.89 mV
+     - -0.03 to 1.60 mV
    * - Offset sigma, 30 samples (seeds 1 to 30)
-     - 0.76 mV
-     - 0.80 mV
+     - 1.74 mV
+     - 1.94 mV
    * - Offset sigma, 200 samples (seeds 1001 to 1200)
-     - 1.31 mV
      - 1.35 mV
+     - 1.39 mV
 
-The swing covers the threshold window at every corner, and the bench held every output at
-both ends of its window. Both OTAs together with their references draw 22.9 uA at tt, against
-30 uA for the two OTAs and 10 uA for the bias in the plan's current budget. At a fixed process
-corner and supply, the systematic offset moves from -40 to 125 C by at most 0.25 mV in
-``ota_pin`` and 0.33 mV in ``ota_nin`` (fs, 1.35 V). At the period's sensitivity of 9.1 per
-unit alpha, 0.33 mV at 1.35 V is 0.22 % of frequency.
+The swing covers the threshold window at every corner. Both OTAs together with their
+references draw 18.2 uA at tt, against 30 uA for the two OTAs and 10 uA for the bias in the
+plan's current budget. At a fixed process corner and supply, the systematic offset moves from
+-40 to 125 C by up to 1.12 mV in ``ota_pin`` (fs, 1.35 V) and 1.25 mV in ``ota_nin`` (fs,
+1.65 V), where the gain of ``ota_nin`` falls to 54 dB. At the period's sensitivity of 9.1 per
+unit alpha, 1.25 mV at 1.65 V is 0.69 % of frequency.
 
-The spread of seeds 1 to 30 is low by chance. With the same command, seeds 101 to 130 gave
-1.10 and 1.14 mV, seeds 1001 to 1030 gave 1.39 mV for both, and seeds 5001 to 5030 gave
-1.60 and 1.62 mV. Adding up each device's offset sensitivity (1 mV in series with each gate in
-turn, at tt) times the kit's per-device sigma predicts 1.45 mV for ``ota_pin`` and 1.42 mV for
-``ota_nin``, so the 200-sample figures are the ones to budget with. The pair is the largest
-term (0.86 mV per device in ``ota_pin``), then the degenerated mirror (about 0.5 mV per device)
-and its resistors.
+The 30-sample spreads scatter: with the same command, seeds 101 to 130 gave 1.25 and 1.29 mV,
+seeds 1001 to 1030 gave 1.20 and 1.26 mV, and seeds 5001 to 5030 gave 1.37 and 1.30 mV
+(``ota_pin`` first). The 200-sample figures are the ones to budget with.
 
 ``python -m lugworm.ota ramp build/ota`` ramps the supply from 0 V in 10 us with ``en`` low,
-then raises ``en`` at 30 us. At tt, ss and sf at -40 C and 1.35 V, and fs and ff at 125 C
-and 1.65 V, the output was held within 10 mV of its rail while ``en`` was low, and both
-references had started (8.4 to 16.2 uA, 30 us after ``en``).
-
-Compensation capacitor cut to a tenth
--------------------------------------
-
-With CC cut to a tenth (13 fF in ``ota_pin``, 21 fF in ``ota_nin``, on a copy of the cells),
-``signoff sim`` with the loop bench read -8.0 to -6.2 deg at tt over 1.35 to 1.65 V,
--3.6 to 5.9 deg at ss and -40 C with high passives, and -19.4 to -9.5 deg at ff and 125 C
-with low passives. Every output was held at its target inside the window.
+then raises ``en`` at 30 us, at tt (27 C, 1.5 V), ss and sf (-40 C, 1.35 V), and fs and ff
+(125 C, 1.65 V). While ``en`` was low the output of ``ota_pin`` sat at ``vdd`` and that of
+``ota_nin`` within 10.2 mV of ``vss`` (fs), and 30 us after ``en`` both references had started
+(6.30 to 13.35 uA).
 
 Open points
 -----------
 
-* Only schematics have been simulated. Layout, extraction and sign-off of the cells are
-  not done, and extraction will add capacitance at ``o1``, at the mirror node and at the
-  output. The least margin of 63.5 deg leaves 13.5 deg for that.
+* The systematic offset of ``ota_nin`` at fs and 125 C (1.15 and 1.60 mV, gain 54 dB) and its
+  move over temperature use 0.69 % of frequency from the drift budget. Its cause is not found
+  yet; the drift row of the whole schematic will hold it.
 * The input pairs load ``inm`` with several hundred fF against Cint of 100 fF, so the loop
-  crosses unity at 4.9 to 16.9 MHz, well below the OTA's own unity-gain frequency. The
-  ideal-element bench of the sizing step had no input capacitance, so the ripple and
-  bandwidth figures there should be checked again with these OTAs.
-* Two OTAs at about 1.3 mV each give an alpha spread of 0.0012 at 1.5 V, which leaves about
-  0.0009 for the reference string within the plan's 0.0015.
+  crosses unity at 4.4 to 12.0 MHz on the schematic, well below the OTA's own unity-gain
+  frequency. The ideal-element bench of the sizing step had no input capacitance, so the
+  ripple and bandwidth figures there should be checked again with these OTAs.
+* Two OTAs at about 1.37 mV each give an alpha spread of 0.0013 at 1.5 V, which leaves about
+  0.0008 for the reference string within the plan's 0.0015.
 
 Layout
 ------
@@ -297,10 +284,10 @@ corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V, 180 values) the least extracte
 is 57.41 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
 (``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 60.16 deg, at tt.
 
-Extraction costs about 6 deg of margin. When the schematics were rewritten finger by finger,
-the schematic phase margin went from 63.71 to 64.68 deg, because of the smaller junction
-areas. The ``comp_cap_tenth`` fault cuts both Miller capacitors in the schematics and the
-layouts, and the extracted phase margin then reads -4.7 to 8.2 deg.
+Extraction costs about 6.6 deg of margin: over the whole matrix the least is 64.0 deg on the
+schematic and 57.41 deg extracted. The ``comp_cap_tenth`` fault cuts both Miller capacitors in
+the schematics and the layouts; in the faults check of ``signoff run signoff/vaf_osc.toml`` the
+extracted phase margin then reads -4.7 to 8.2 deg, with every output held inside its window.
 
 The structure check does not see RS and RZ as matched groups, because their halves are
 chained through a block net, so their dummies and rings are not held by it.

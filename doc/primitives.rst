@@ -90,5 +90,6 @@ magnitudes of all cells of a bench at once and are not measured.
      - 3.50 %
 
 With 30 samples a sigma is known to about 13 %. Every mean but one lies within two standard
-errors of zero, and that of pair_n_w24_l1 lies 2.5 standard errors off. The pair sigmas are 1.3 to 1.8 times the threshold-only Pelgrom estimate
-from the plan's constants, because the kit's mismatch model also varies the current factor.
+errors of zero, and that of pair_n_w24_l1 lies 2.5 standard errors off. The pair sigmas are
+1.3 to 1.8 times the threshold-only Pelgrom estimate from the plan's constants, because the
+kit's mismatch model also varies the current factor.
