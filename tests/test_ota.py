@@ -209,12 +209,17 @@ def test_spread():
 
 # the open-loop deck against a macromodel of known gain and bandwidth
 
-def test_open_loop_on_macromodel(tmp_path):
-    text = MACROMODEL.read_text().replace("f2=15meg", "f2=1g").replace("vos=0", "vos=5m")
-    text = text.replace("top=0.99", "top=0.9").replace("bottom=0.01", "bottom=0.1")
+def macromodel_row(tmp_path, a0="1e4", vos="0"):
+    """open_loop on the macromodel with its second pole at 1 GHz and clamps at 0.1 and 0.9 vdd."""
+    text = MACROMODEL.read_text().replace("a0=1e4", f"a0={a0}").replace("vos=0", f"vos={vos}")
+    text = text.replace("f2=15meg", "f2=1g").replace("top=0.99", "top=0.9").replace("bottom=0.01", "bottom=0.1")
     cell = tmp_path / "macromodel.spice"
     cell.write_text(text)
-    row = ota.open_loop("ota_pin", TYPICAL, tmp_path / "run", [cell])
+    return ota.open_loop("ota_pin", TYPICAL, tmp_path / "run", [cell])
+
+
+def test_open_loop_on_macromodel(tmp_path):
+    row = macromodel_row(tmp_path, vos="5m")
 
     # A0 of 1e4 with poles at 2 kHz and 1 GHz crosses unity near 20 MHz.
     frequency = 20e6
@@ -271,11 +276,7 @@ def test_device_currents_add_up_to_the_supply_current(tmp_path):
 
 def test_swing_of_a_low_gain_macromodel_is_bounded(tmp_path):
     # 50 dB: a sweep of 1 mV either side would move the output by only 0.3 V
-    text = MACROMODEL.read_text().replace("a0=1e4", "a0=316").replace("f2=15meg", "f2=1g")
-    text = text.replace("top=0.99", "top=0.9").replace("bottom=0.01", "bottom=0.1")
-    cell = tmp_path / "macromodel.spice"
-    cell.write_text(text)
-    row = ota.open_loop("ota_pin", TYPICAL, tmp_path / "run", [cell])
+    row = macromodel_row(tmp_path, a0="316")
     assert row["a0_db"] == pytest.approx(50.0, abs=0.05)
     assert row["swing_low"] == pytest.approx(0.1, abs=0.01)
     assert row["swing_high"] == pytest.approx(0.9, abs=0.01)
