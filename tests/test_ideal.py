@@ -5,7 +5,7 @@ from lugworm.sizing import choice, ideal
 
 NAMES = ["two_alpha0.20", "two_alpha0.25", "two_alpha0.30", "single_alpha0.20", "single_alpha0.25",
          "single_alpha0.30", "two_rint14.4", "two_rint3", "two_delay0", "two_delay1n", "two_delay2n",
-         "two_delay4n", "two_gbw25meg", "two_gbw100meg", "two_seeded+50mv", "two_seeded-50mv"]
+         "two_delay4n", "two_gbw25meg", "two_gbw100meg", "two_kick-8f", "two_kick8f", "two_seeded+50mv", "two_seeded-50mv"]
 PERIOD_NS = choice.PERIOD * 1e9
 
 
@@ -48,6 +48,13 @@ def test_bandwidth_limit():
     figures = results()
     figures["two_gbw25meg"]["period_ns"] = PERIOD_NS * 1.0021
     assert not verdicts(figures)["two_gbw25meg against 50 MHz (%)"]
+
+
+@pytest.mark.parametrize("shift_pct, passed", [(0.99, True), (1.01, False), (-1.01, False)])
+def test_kickback_limit(shift_pct, passed):
+    figures = results()
+    figures["two_kick8f"]["period_ns"] = PERIOD_NS * (1 + shift_pct / 100)
+    assert verdicts(figures)["two_kick8f against no kickback (%)"] is passed
 
 
 def test_missing_run_fails():

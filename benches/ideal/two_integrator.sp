@@ -22,6 +22,7 @@ ideal two-integrator single-edge oscillator, period against the sizing solver
 .param ten = 20n
 .param tstop = 6u
 .param expect = 31.25n
+.param qkick = 0
 
 * start state, the reset state unless seeded
 .param seeded = 0
@@ -86,6 +87,14 @@ adelayb cmpb_d reseta_d comparator
 agatea [seta_d en_d] seta gate
 agateb [reseta_d en_d] reseta gate
 aclear en_d clear inverter
+
+* kickback: each comparator draws qkick from its timing node as it decides and returns it as
+* it resets, both over 0.2 ns
+akicka [seta_d] [kicka] kickdrive
+akickb [reseta_d] [kickb] kickdrive
+.model kickdrive dac_bridge(out_low = 0 out_high = 1 t_rise = 0.2n t_fall = 0.2n)
+bkicka vosca 0 i = {qkick}*ddt(v(kicka))
+bkickb 0 voscb i = {qkick}*ddt(v(kickb))
 
 * latch and switch edges; sd1 drives both S1, S2 covers until sd1 has switched
 alatch seta reseta one zero clear ssc_d nssc_d latch

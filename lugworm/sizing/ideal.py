@@ -90,6 +90,9 @@ def cases():
     for delay in ("0", "1n", "2n", "4n"):
         jobs.append((f"two_delay{delay}", "two_integrator.sp",
                      {"tau": f"{nominal.tau:.9e}", "tcomp": delay, "tstop": "8u"}, choice.PERIOD))
+    for charge in ("-8f", "8f"):
+        jobs.append((f"two_kick{charge}", "two_integrator.sp",
+                     {"tau": f"{nominal.tau:.9e}", "qkick": charge, "tstop": "8u"}, choice.PERIOD))
     for bandwidth in ("25meg", "100meg"):
         jobs.append((f"two_gbw{bandwidth}", "two_integrator.sp",
                      {"tau": f"{nominal.tau:.9e}", "gbw": bandwidth, "tstop": "8u"}, choice.PERIOD))
@@ -143,6 +146,10 @@ def judge(results):
     for name in ("two_gbw25meg", "two_gbw100meg"):
         shift = 100 * (results[name]["period_ns"] / results["two_delay1n"]["period_ns"] - 1)
         rows.append((f"{name} against 50 MHz (%)", shift, BANDWIDTH_PCT))
+    # A kick at the decision acts like more comparator delay, so it is held to the same line.
+    for name in ("two_kick-8f", "two_kick8f"):
+        shift = 100 * (results[name]["period_ns"] / results["two_delay1n"]["period_ns"] - 1)
+        rows.append((f"{name} against no kickback (%)", shift, DELAY_PCT))
     for name in ("two_seeded+50mv", "two_seeded-50mv"):
         shift = 100 * (results[name]["period_ns"] / results["two_delay1n"]["period_ns"] - 1)
         rows.append((f"{name} against the run from reset (%)", shift, SEEDED_PCT))
