@@ -86,6 +86,69 @@ def test_delay_budget_picks_the_slower_corner_in_either_order(order):
     assert delay < delays[("ss", -40)]
 
 
+# drawn comparators
+
+def drawn_results(order, vgs):
+    """Figures of every drawn comparator at each corner; vgs maps process to the pairs' Vgs."""
+    results = {}
+    for process in order:
+        figures = {}
+        for pair, tail in budgets.DRAWN.values():
+            figures.update(pair_figures(vgs=vgs[process], knee=0.12, pair=pair, tail=tail))
+        results[(process, -40)] = figures
+    return results
+
+
+@pytest.mark.parametrize("order", [("ss", "fs"), ("fs", "ss")])
+def test_drawn_share_is_the_worst_corner_in_either_order(order):
+    results = drawn_results(order, {"ss": 0.571, "fs": 0.582})
+    report = budgets.drawn_report(results)
+    for comparator, (pair, tail) in budgets.DRAWN.items():
+        delays = budgets.delay_budget(results, pair, tail)
+        corner, share = budgets.comparator_share(results, comparator)
+        assert corner == ("fs", -40)
+        assert share == pytest.approx(delays[("fs", -40)] - budgets.LATCH_AND_DRIVERS_NS)
+        assert share < delays[("ss", -40)] - budgets.LATCH_AND_DRIVERS_NS
+        row = next(line for line in report.splitlines() if line.startswith(f"| {comparator} |"))
+        assert row.endswith(f"| {delays[('fs', -40)]:.2f} | fs -40 C | {share:.2f} |")
+
+
+def test_drawn_tail_missing_from_the_results_fails():
+    results = drawn_results(("ss", "fs"), {"ss": 0.571, "fs": 0.582})
+    del results[("fs", -40)]["vmin_tn20l2_10"]
+    with pytest.raises(BudgetError, match="vmin_tn20l2_10"):
+        budgets.comparator_share(results, "comp_nin")
+    with pytest.raises(BudgetError, match="vmin_tn20l2_10"):
+        budgets.drawn_report(results)
+    with pytest.raises(BudgetError, match="comp_none"):
+        budgets.comparator_share(results, "comp_none")
+
+
+def test_drawn_tails_are_in_the_deck_and_its_figures():
+    lines = (budgets.DECKS / "headroom.sp").read_text().splitlines()
+    loops = [line.split()[2:] for line in lines if line.startswith("foreach tag")]
+    names = budgets.headroom_names()
+    for pair, tail in budgets.DRAWN.values():
+        assert pair in budgets.PAIRS
+        assert tail in budgets.TAILS
+        assert f"vmin_{tail}" in names and f"vdsat_{tail}" in names
+
+        # one loop for vdsat, one for the knee
+        assert sum(tail in loop for loop in loops) == 2
+        instance = next(line.split() for line in lines if line.startswith(f"X{tail} "))
+        assert "length=2" in instance
+
+
+def test_every_pairing_is_in_the_deck():
+    lines = (budgets.DECKS / "headroom.sp").read_text().splitlines()
+    loops = [line.split()[2:] for line in lines if line.startswith("foreach tag")]
+    pairings = list(budgets.pairings())
+    assert ("p40t_20", "tp176l2_20") in pairings
+    for pair, tail in pairings:
+        assert any(pair in loop for loop in loops)
+        assert sum(tail in loop for loop in loops) == 2
+
+
 # worst-of picks
 
 @pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])

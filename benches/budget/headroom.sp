@@ -18,17 +18,24 @@ I1 vdd source {current}
 E1 headroom 0 vdd source 1
 .ends
 
-* tail mirrors, the output drain brought out
-.subckt ntail out vdd w=5 current=5u
-I1 vdd gate {current}
-XD gate gate 0 0 sky130_fd_pr__nfet_01v8_lvt w={w} l=1
-XO out gate 0 0 sky130_fd_pr__nfet_01v8_lvt w={w} l=1
+* the same with its n-well on its source
+.subckt phalf_tied drain gate headroom vdd w=20 current=2.5u
+X1 drain gate source source sky130_fd_pr__pfet_01v8_lvt w={w} l=0.35
+I1 vdd source {current}
+E1 headroom 0 vdd source 1
 .ends
 
-.subckt ptail out vdd w=5 current=5u
+* tail mirrors, the output drain brought out
+.subckt ntail out vdd w=5 length=1 current=5u
+I1 vdd gate {current}
+XD gate gate 0 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={length}
+XO out gate 0 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={length}
+.ends
+
+.subckt ptail out vdd w=5 length=1 current=5u
 I1 gate 0 {current}
-XD gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1
-XO out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1
+XD gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w} l={length}
+XO out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w} l={length}
 .ends
 
 Vdd vdd 0 {vdd}
@@ -56,8 +63,11 @@ Xp20_5 dp gp hp20_5 vdd phalf w=20 current=2.5u
 Xp20_10 dp gp hp20_10 vdd phalf w=20 current=5u
 Xp40_5 dp gp hp40_5 vdd phalf w=40 current=2.5u
 Xp40_10 dp gp hp40_10 vdd phalf w=40 current=5u
+Xp40_20 dp gp hp40_20 vdd phalf w=40 current=10u
+Xp80_20 dp gp hp80_20 vdd phalf w=80 current=10u
+Xp40t_20 dp gp hp40t_20 vdd phalf_tied w=40 current=10u
 
-* tail drains, swept from their own rail
+* tail drains, swept from their own rail; L = 1 unless the tag gives it
 Vdrop drop 0 0.4
 Epdrop vdd pdrop drop 0 1
 Xtn2_5 otn2_5 vdd ntail w=2 current=5u
@@ -80,6 +90,8 @@ Vtn20_5 drop otn20_5 0
 Vtn20_10 drop otn20_10 0
 Vtn40_5 drop otn40_5 0
 Vtn40_10 drop otn40_10 0
+Xtn20l2_10 otn20l2_10 vdd ntail w=20 length=2 current=10u
+Vtn20l2_10 drop otn20l2_10 0
 Xtp2_5 otp2_5 vdd ptail w=2 current=5u
 Xtp2_10 otp2_10 vdd ptail w=2 current=10u
 Xtp5_5 otp5_5 vdd ptail w=5 current=5u
@@ -100,6 +112,10 @@ Vtp20_5 otp20_5 pdrop 0
 Vtp20_10 otp20_10 pdrop 0
 Vtp40_5 otp40_5 pdrop 0
 Vtp40_10 otp40_10 pdrop 0
+Xtp88l2_10 otp88l2_10 vdd ptail w=88 length=2 current=10u
+Vtp88l2_10 otp88l2_10 pdrop 0
+Xtp176l2_20 otp176l2_20 vdd ptail w=176 length=2 current=20u
+Vtp176l2_20 otp176l2_20 pdrop 0
 
 .control
 set num_threads = 1
@@ -120,11 +136,11 @@ echo "rail_edge = $edge"
 echo "rail_low = $low"
 
 * BSIM vdsat of each tail output at 0.4 V from its rail
-foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10
+foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10 tn20l2_10
   let vdsat = @m.x{$tag}.xo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   echo "vdsat_{$tag} = $&vdsat"
 end
-foreach tag tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10
+foreach tag tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20
   let vdsat = abs(@m.x{$tag}.xo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "vdsat_{$tag} = $&vdsat"
 end
@@ -133,7 +149,7 @@ end
 * values at 0.4 and 0.6 V. The output conductance alone takes 5 % off over 0.2 V, so a
 * plain 95 % point would mark the slope rather than the knee.
 dc Vdrop 0 0.6 1m
-foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10 tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10
+foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10 tn20l2_10 tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20
   let current = i(v{$tag})
   let slope = (current[600] - current[400])/0.2
   let ratio = current/(current[600] + slope*(v(drop) - 0.6))
@@ -142,7 +158,7 @@ end
 
 * pair headroom and Vgs at both thresholds, and the rail that leaves a given headroom
 dc Vrail -0.3 1.3 1m
-foreach tag n4_5 n4_10 n20_5 n20_10 n40_5 n40_10 p4_5 p4_10 p20_5 p20_10 p40_5 p40_10
+foreach tag n4_5 n4_10 n20_5 n20_10 n40_5 n40_10 p4_5 p4_10 p20_5 p20_10 p40_5 p40_10 p40_20 p80_20 p40t_20
   meas dc tail_{$tag}_edge find v(h{$tag}) at=$edge
   meas dc tail_{$tag}_low find v(h{$tag}) at=$low
   let vgs = $edge - tail_{$tag}_edge

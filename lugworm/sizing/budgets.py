@@ -21,7 +21,14 @@ HEADROOM_VDD = 1.35
 LEAKAGE_VDD = 1.5
 
 PAIRS = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
+# PMOS pairs at a 20 uA tail; t: n-well on the source
+PAIRS += ("p40_20", "p80_20", "p40t_20")
+
+# pair and tail of each comparator as drawn, both tails L = 2 um
+DRAWN = {"comp_nin": ("n20_10", "tn20l2_10"), "comp_pin": ("p40_10", "tp88l2_10")}
+
 TAILS = tuple(f"t{flavour}{width}_{tail}" for flavour in "np" for width in (2, 5, 10, 20, 40) for tail in (5, 10))
+TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20",)
 LEVELS_MV = tuple(range(50, 351, 25))
 PLAIN = tuple(f"{flavour}_l{length}_{vds}" for flavour in "np" for length in ("0p35", "0p5", "1")
               for vds in ("0v8", "0v4"))
@@ -182,6 +189,33 @@ def margins(results, pair, tail, case="edge"):
             for corner, figures in results.items()}
 
 
+# drawn comparators
+
+def drawn(results, comparator):
+    """Pair and tail of a drawn comparator, once every corner holds the tail's figures."""
+    if comparator not in DRAWN:
+        raise BudgetError(f"no drawn comparator {comparator!r}, expected one of {tuple(DRAWN)}")
+    pair, tail = DRAWN[comparator]
+
+    for corner, figures in results.items():
+        missing = [name for name in (f"vmin_{tail}", f"tail_{pair}_edge") if name not in figures]
+        if missing:
+            raise BudgetError(f"{comparator}: no {', '.join(missing)} at {corner_name(corner)}")
+    return pair, tail
+
+
+def drawn_delay(results, comparator, vdd=HEADROOM_VDD):
+    """Worst corner and largest total delay at the lowest alpha for a drawn comparator."""
+    pair, tail = drawn(results, comparator)
+    return worst(delay_budget(results, pair, tail, vdd, LOWEST_PEAK_SHARE), pick=min)
+
+
+def comparator_share(results, comparator, vdd=HEADROOM_VDD):
+    """Worst corner and the delay left to a drawn comparator once the latch and drivers take theirs."""
+    corner, delay = drawn_delay(results, comparator, vdd)
+    return corner, delay - LATCH_AND_DRIVERS_NS
+
+
 # leakage line
 
 def line_drop(current, resistance):
@@ -261,12 +295,36 @@ def headroom_report(results, vdd=HEADROOM_VDD):
         corner, delay = worst(lowest, pick=min)
         lines.append(f"| {pair} | {tail} | {slow} | {corner_name(corner)} | {delay:.2f} | "
                      f"{delay - LATCH_AND_DRIVERS_NS:.2f} | {worst(nominal, pick=min)[1]:.2f} |")
+
+    lines += ["", drawn_report(results, vdd)]
+    return "\n".join(lines)
+
+
+def drawn_report(results, vdd=HEADROOM_VDD):
+    lines = [f"Drawn comparators, worst corner: tail margin at the edge threshold (V), largest total delay "
+             f"at the lowest alpha (ns) and the comparator share, that delay less {LATCH_AND_DRIVERS_NS:g} ns "
+             f"for the latch and drivers", ""]
+    lines.append("| comparator | pair | tail | edge margin | corner | largest delay | corner | comparator share |")
+    lines.append("|---|---|---|---|---|---|---|---|")
+    for comparator in DRAWN:
+        pair, tail = drawn(results, comparator)
+        margin_corner, margin = worst(margins(results, pair, tail, "edge"), pick=min)
+        start = f"| {comparator} | {pair} | {tail} | {margin:.3f} | {corner_name(margin_corner)} |"
+        try:
+            corner, delay = drawn_delay(results, comparator, vdd)
+        except BudgetError as error:
+            lines.append(f"{start} {error} | | |")
+            continue
+        lines.append(f"{start} {delay:.2f} | {corner_name(corner)} | {delay - LATCH_AND_DRIVERS_NS:.2f} |")
     return "\n".join(lines)
 
 
 def pairings():
     for pair in PAIRS:
         current = pair.split("_")[1]
+        if current == "20":
+            yield pair, "tp176l2_20"
+            continue
         for width in (10, 20, 40):
             yield pair, f"t{pair[0]}{width}_{current}"
 
