@@ -191,6 +191,67 @@ def test_spine_over_a_capacitor_plate_is_refused():
         A.assemble("t", children, ["inp", "inm", "outa", "outb", "ta", "tb", "bot", "vss"])
 
 
+
+# gathered spines
+def port(child, net, intervals):
+    return A.Port(child, "p", net, "met2", (0, 0, 0, 0), list(intervals))
+
+
+def test_gathering_point_lies_between_two_ports_apart():
+    ports = {"a.p": port("a", "n", [(0, 4000)]), "b.p": port("b", "n", [(9000, 20000)])}
+    assert A.gathering_points(ports) == {"n": 4000}
+
+
+def test_gathering_point_of_three_ports_is_the_median_end():
+    ports = {"a.p": port("a", "n", [(0, 4000)]), "b.p": port("b", "n", [(3000, 5000)]),
+             "c.p": port("c", "n", [(6000, 7000)])}
+    assert A.gathering_points(ports) == {"n": 4000}
+
+
+def test_gathered_spines_go_to_the_facing_ends():
+    children = side_by_side(A.SPACE)
+    plain = A.assemble("t", children, PORTS).params["spines"]
+    gathered = A.assemble("t", children, PORTS, gather=True).params["spines"]
+    assert gathered["tail.out"] > plain["tail.out"]
+    assert gathered["pair.tail"] < plain["pair.tail"]
+    assert gathered["pair.tail"] - gathered["tail.out"] < plain["pair.tail"] - plain["tail.out"]
+
+
+def test_gathered_spines_on_one_side_keep_their_pitch():
+    design = A.assemble("t", side_by_side(A.SPACE), PORTS, gather=True)
+    xs = sorted(design.params["spines"].values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= A.SPINE_PITCH
+
+
+def test_spines_apart_in_y_share_an_x():
+    ports = {"a.p": port("a", "n", [(0, 1000)]), "b.p": port("b", "m", [(0, 1000)])}
+    gap = A.SPINE_PITCH - A.SPINE
+    spans = {"a.p": (0, 5000), "b.p": (5000 + gap, 9000)}
+    assert A.place_spines(ports, {}, {"n": 500, "m": 500}, spans) == {"a.p": 500, "b.p": 500}
+
+
+def test_spines_close_in_y_keep_their_pitch():
+    ports = {"a.p": port("a", "n", [(0, 2000)]), "b.p": port("b", "m", [(0, 2000)])}
+    gap = A.SPINE_PITCH - A.SPINE
+    spans = {"a.p": (0, 5000), "b.p": (5000 + gap - 5, 9000)}
+    xs = A.place_spines(ports, {}, {"n": 500, "m": 500}, spans)
+    assert abs(xs["a.p"] - xs["b.p"]) >= A.SPINE_PITCH
+
+
+def test_fixed_spines_apart_in_y_share_an_x():
+    ports = {"a.p": port("a", "n", [(0, 1000)]), "b.p": port("b", "m", [(0, 1000)])}
+    spans = {"a.p": (0, 5000), "b.p": (6000, 9000)}
+    assert A.place_spines(ports, {"a.p": 500, "b.p": 500}, None, spans) == {"a.p": 500, "b.p": 500}
+    with pytest.raises(A.AssemblyError, match="two spines at one x"):
+        A.place_spines(ports, {"a.p": 500, "b.p": 500})
+
+
+def test_spine_span_grows_a_short_spine_away_from_its_track():
+    low, high = A.spine_span(1000, 1100)
+    assert (high - low) * A.SPINE >= A.MET3_AREA
+    assert high == 1100 + A.SPINE_END
+
+
 # groups
 def test_groups_move_with_their_child_and_take_block_nets():
     children = side_by_side(A.SPACE)

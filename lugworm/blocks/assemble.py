@@ -199,8 +199,29 @@ def subtract(intervals, low, high):
     return out
 
 
-def place_spines(ports, fixed):
-    """x of every routed port's spine: fixed ones first, then the most constrained port first."""
+def spine_span(port_y, track_y):
+    """Lower and upper end of a spine's met3, grown away from the track to the least area."""
+    low, high = sorted((port_y, track_y))
+    low, high = low - SPINE_END, high + SPINE_END
+    if (high - low) * SPINE < MET3_AREA:
+        extra = -(-MET3_AREA // SPINE) - (high - low)
+        low, high = (low - extra, high) if port_y < track_y else (low, high + extra)
+    return low, high
+
+
+def place_spines(ports, fixed, targets=None, spans=None):
+    """x of every routed port's spine: fixed ones first, then the most constrained port first.
+
+    Each spine goes as near as it can to the middle of its port, or with targets (net: x) to
+    the x of its net. With spans (port key: lower and upper end) two spines that are a spine
+    pitch apart in y may share an x; without, every spine keeps the whole x to itself.
+    """
+    def apart(key, other):
+        if spans is None:
+            return False
+        (low, high), (other_low, other_high) = spans[key], spans[other]
+        return other_low - high >= SPINE_PITCH - SPINE or low - other_high >= SPINE_PITCH - SPINE
+
     taken = {}
     for key, x in sorted(fixed.items(), key=lambda item: item[1]):
         port = ports[key]
@@ -210,7 +231,7 @@ def place_spines(ports, fixed):
             raise AssemblyError(f"spine of {key} at x = {um(x)} um does not land on its {port.layer} "
                                 f"(it can take x in {shown(port.intervals)})")
         for other, other_x in taken.items():
-            if abs(other_x - x) < SPINE_PITCH:
+            if abs(other_x - x) < SPINE_PITCH and not apart(key, other):
                 raise AssemblyError(f"two spines at one x: {other} at {um(other_x)} um and {key} at "
                                     f"{um(x)} um are closer than the {um(SPINE_PITCH)} um pitch")
         taken[key] = x
@@ -221,15 +242,32 @@ def place_spines(ports, fixed):
     for key in sorted((k for k in ports if k not in taken), key=lambda k: (room(ports[k]), k)):
         port = ports[key]
         free = list(port.intervals)
-        for x in taken.values():
-            free = subtract(free, x - SPINE_PITCH, x + SPINE_PITCH)
+        for other, x in taken.items():
+            if not apart(key, other):
+                free = subtract(free, x - SPINE_PITCH, x + SPINE_PITCH)
         if not free:
             raise AssemblyError(f"no free x for a spine of {key} on its {port.layer} "
                                 f"(it can take x in {shown(port.intervals)}, all within "
                                 f"{um(SPINE_PITCH)} um of other spines)")
-        middle = snap(sum(a + b for a, b in port.intervals) / (2 * len(port.intervals)))
+        if targets and port.net in targets:
+            middle = targets[port.net]
+        else:
+            middle = snap(sum(a + b for a, b in port.intervals) / (2 * len(port.intervals)))
         taken[key] = min((min(max(middle, a), b) for a, b in free), key=lambda x: abs(x - middle))
     return taken
+
+
+def gathering_points(ports):
+    """The x of each net that is nearest, summed, to the x ranges of all its ports.
+
+    That is a median of the ends of the ranges; the lower one is taken, so that a net of two
+    ports apart gets the inner end of the left one.
+    """
+    ends = {}
+    for port in ports.values():
+        ends.setdefault(port.net, []).extend((min(a for a, _ in port.intervals),
+                                              max(b for _, b in port.intervals)))
+    return {net: sorted(xs)[(len(xs) - 1) // 2] for net, xs in ends.items()}
 
 
 def shown(intervals):
@@ -395,13 +433,16 @@ def moved_group(child, group):
 
 
 def assemble(name, children, ports, channel="above", order=None, spines=None, widths=None,
-             label_nets=True):
+             label_nets=True, gather=False):
     """Place children, route every net of two or more ports, and return the block's Design.
 
     ports are the block's own nets, labelled in its top cell. A block port on one child port
     only keeps that port's place and is labelled there. spines fixes the x of some spines
     ("child.port": x in nm), and widths the met4 width of some nets. With label_nets every
     routed net is named on its track, which the structure check needs for the nets of its groups.
+    With gather the spines of a net go to the ends of their ports nearest its other ports, not
+    to the middles, and spines on the two sides of the channel may share an x, which keeps the
+    tracks short where wide children share a net.
     """
     spines = dict(spines or {})
     widths = dict(widths or {})
@@ -456,8 +497,12 @@ def assemble(name, children, ports, channel="above", order=None, spines=None, wi
                 port.intervals = access(port, p.metal[port.layer])
                 if not port.intervals:
                     raise AssemblyError(f"port {port.key} has no place for a via on its {port.layer}")
-    xs = place_spines(by_key, spines)
     tracks, track_widths = track_positions(routed, widths, channel, placed) if routed else ({}, {})
+    if gather:
+        spans = {key: spine_span(port.y, tracks[port.net]) for key, port in by_key.items()}
+        xs = place_spines(by_key, spines, gathering_points(by_key), spans)
+    else:
+        xs = place_spines(by_key, spines)
 
     # drawing
     dsn = Design(name=name, libname="lugworm")
@@ -486,11 +531,7 @@ def assemble(name, children, ports, channel="above", order=None, spines=None, wi
         for template, transform in ACCESS[port.layer][0]:
             add_via(port.net, template, x, port.y, transform)
         y_track = tracks[port.net]
-        low, high = sorted((port.y, y_track))
-        low, high = low - SPINE_END, high + SPINE_END
-        if (high - low) * SPINE < MET3_AREA:
-            extra = -(-MET3_AREA // SPINE) - (high - low)
-            low, high = (low - extra, high) if port.y < y_track else (low, high + extra)
+        low, high = spine_span(port.y, y_track)
         spine = (x - SPINE // 2, low, x + SPINE // 2, high)
         dsn.append(box_rect(*spine, "met3"))
         add(port.net, "met3", spine)
