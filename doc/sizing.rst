@@ -102,22 +102,25 @@ switching order of the changes to the plan. The period is read from ``wrdata`` o
      - Figure
      - Limit
    * - Two-integrator bench against the solver, alpha 0.20, 0.25, 0.30
-     - +0.21 %, +0.10 %, +0.03 %
+     - +0.20 %, +0.10 %, +0.02 %
      - 1 %
    * - Single-integrator bench against its solver, alpha 0.20, 0.25, 0.30
      - -0.02 %, -0.02 %, -0.02 %
      - 1 %
    * - Two-integrator bench with Rint of 14.4 and 3 times R1 + R2 (1 GHz integrator)
-     - -0.003 %, -0.005 %
+     - -0.008 %, -0.002 %
      - 0.1 %
    * - Comparator delay of 0, 1, 2 and 4 ns, spread of the period
-     - 0.010 %
+     - 0.012 %
+     - 1 %
+   * - 8 fC drawn from (returned to) each timing node at its decision, against none
+     - +0.136 % (-0.141 %)
      - 1 %
    * - Integrator bandwidth halved and doubled
      - +0.14 %, -0.08 %
      - 0.2 %
    * - Start 50 mV above and below the settled ``vca``, against the start from reset
-     - -0.004 %, 0.000 %
+     - +0.002 %, +0.002 %
      - 0.03 %
 
 With Rint = 3 (R1 + R2) the solver's Rint term is tested in earnest, because Rint alone moves
@@ -256,8 +259,54 @@ PMOS pair ``sf``, and both are worse than ``ss``.
      - 1.5 ns
 
 The comparator share is the largest delay less 1 ns for the latch and drivers. A PMOS pair at
-10 uA leaves no L = 1 um tail in saturation at the edge of the window, so the PMOS-input
-comparator needs a wider pair, a lower tail current or a wider tail than the plan's 20/0.35.
+10 uA leaves no L = 1 um tail in saturation at the edge of the window.
+
+The drawn comparators use L = 2 um tails, whose knee lies lower than that of the L = 1 um tails
+above. The same command prints them in a table of their own:
+
+.. list-table:: Drawn comparators, same conditions
+   :header-rows: 1
+
+   * - Comparator
+     - Pair, tail current, tail
+     - Tail margin at 0.709 V
+     - Largest delay
+     - Comparator share
+   * - ``comp_nin``
+     - NMOS 20/0.35, 10 uA, NMOS 20/2
+     - +33 mV (fs)
+     - 5.62 ns (fs)
+     - 4.62 ns
+   * - ``comp_pin``
+     - PMOS 40/0.35, 10 uA, PMOS 88/2
+     - +10 mV (sf)
+     - 4.65 ns (sf)
+     - 3.65 ns
+
+The comparator shares are the limits of the comparator delay rows (see the comparator notes).
+
+Doubling the current of ``comp_pin`` to speed it up costs headroom unless the pair widens. The
+same command, at a 20 uA tail on PMOS 176/2:
+
+.. list-table:: ``comp_pin`` options at 20 uA, same conditions
+   :header-rows: 1
+
+   * - Pair (per device)
+     - Tail margin at 0.709 V
+     - Largest delay
+     - Comparator share
+   * - PMOS 40/0.35
+     - -19 mV (sf)
+     - 3.38 ns (sf)
+     - 2.38 ns
+   * - PMOS 40/0.35, n-well on its source
+     - +3 mV (sf)
+     - 4.33 ns (sf)
+     - 3.33 ns
+   * - PMOS 80/0.35
+     - +10 mV (sf)
+     - 4.67 ns (sf)
+     - 3.67 ns
 
 Switch leakage
 --------------
