@@ -80,3 +80,50 @@ The switching-order change (see the changes to the plan) went through a fault hu
      - Medium
      - The sizing solver takes the S1 on-time error into account when it centres the period, and the coarse range is derived again from a schematic run with real switches.
      - A trim-coverage run at the slow passive corner with real switches (the whole-schematic step).
+
+The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
+run through the design review's comparator common-mode case, and five faults turned up on
+the way. Both cells stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Comparator common-mode case, extracted, ss, fs and sf at -40 C and 1.35 V, thresholds
+       over 0.45 to 0.75 vdd (``comp_pin`` 0.25 to 0.55 vdd): ``comp_nin`` takes 4.74 to
+       6.21 ns against its 4.6 ns row, ``comp_pin`` 6.75 to 7.81 ns against 3.6 ns. The delay
+       moves less than 0.6 ns over the range, so the tails hold; the cells are slow
+       everywhere.
+     - High
+     - None yet. The levers found are in the comparator notes: a compact layout of ``o1``,
+       ``o2`` and the inverters, and more tail current in ``comp_pin``.
+     - The delay rows of ``signoff/comparators.toml`` and the sweep command in the comparator
+       notes.
+   * - Extraction roughly doubles the schematic delay: 3.29 to 5.73 ns (``comp_nin``) and
+       4.04 to 7.58 ns (``comp_pin``) at ss_cold and 1.35 V. ``o1`` carries 19 and 23 fF of
+       wiring against about 13 fF of devices.
+     - High
+     - Open. The assembler's gathered spines shortened the tracks (``o1`` of ``comp_pin``
+       from 41 to 23 fF), not enough.
+     - The same rows, extracted.
+   * - ``comp_nin`` with MH2 at 0.42/1 failed its first decision when the inputs sat on the
+       wrong side during reset: MH2 could not hold ``o1`` against the whole tail current.
+     - Medium
+     - MH2 is 2/1.
+     - ``comp_reset``, whose bench starts with the inputs on the wrong side.
+   * - With a stronger second-stage current source, ``comp_pin`` at 125 C and the low end of
+       its window slowed down: ``o1`` could not rise far enough above MN6's trip against it.
+     - Medium
+     - MP7 is 24/2 in a row of its own, from ``bp``.
+     - ``comp_delay_pin`` at ff_hot and the low end of the window.
+   * - The constant-gm reference follows its resistor: at -40 C and 1.35 V the ``comp_pin``
+       tail carries 5.4 to 5.8 uA with resistors high and 7.6 to 8.2 uA with them low over ss, fs
+       and sf (a scratch operating-point run), and the slow corner
+       of the short form (ss, res high) is also the slowest comparator.
+     - Low
+     - None needed for the bias; the delay rows run at that corner.
+     - ``comp_delay_pin`` at ss_cold.

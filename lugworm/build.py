@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from lugworm import cells, groups
-from lugworm.blocks import demo_ota5, ota
+from lugworm.blocks import comparator, demo_ota5, ota
 from lugworm.export import write_gds
 from lugworm.primitives import caparray, mirror, pair, resarray, rings
 
@@ -23,6 +23,8 @@ def designs():
     yield demo_ota5.NAME, demo_ota5.layout()
     yield "ota_pin", ota.layout_pin()
     yield "ota_nin", ota.layout_nin()
+    yield "comp_nin", comparator.layout_nin()
+    yield "comp_pin", comparator.layout_pin()
 
 
 def main(argv):

@@ -153,10 +153,11 @@ def primitive_lines(child, spec, devices, nets, w, l):
     return finger_lines(child, spec.flavour, w, l, spec.gate_nets, spec.sd_nets, owners, nets)
 
 
-def input_pair(child, flavour, w, l, units, minus, plus):
-    """Pair with ina on inm (the device named minus) and inb on inp (plus)."""
+def input_pair(child, flavour, w, l, units, minus, plus, drains=("d1", "o1")):
+    """Pair with ina on inm (the device named minus) and inb on inp (plus); drains are theirs in that order."""
     design = pair.layout(child, flavour, w, l, units)
-    nets = {"ina": "inm", "inb": "inp", "outa": "d1", "outb": "o1", "tail": "tail", "bulk": RAILS[flavour]}
+    nets = {"ina": "inm", "inb": "inp", "outa": drains[0], "outb": drains[1], "tail": "tail",
+            "bulk": RAILS[flavour]}
     spec = pair.spec(flavour, w, l, units)
     devices = [Device(minus, "outa", "ina", "tail"), Device(plus, "outb", "inb", "tail")]
     part = Part(child, design, nets)
@@ -240,13 +241,13 @@ def miller(child, side, top, bottom):
 
 # the two OTAs
 
-def bias():
-    """Constant-gm reference and start-up, alike in both OTAs."""
+def bias(pbias_w=1):
+    """Constant-gm reference and start-up, alike in all four blocks but for the PMOS mirror's finger width."""
     parts = [
         device_row("nbias", "n", 1, 2,
                    [Device("MB2", "bp", "bn", "rs", 4), Device("MB1", "bn", "bn", "vss", 2),
                     Device("MB2", "bp", "bn", "rs", 4)], letters={"MB1": "A", "MB2": "B"}),
-        current_mirror("pbias", "p", 1, 2, 2, 2, "MB4", "MB3",
+        current_mirror("pbias", "p", pbias_w, 2, 2, 2, "MB4", "MB3",
                        {"in": "bp", "out": "bn", "src": "vdd", "bulk": "vdd"}),
         device_row("nstart1", "n", 0.42, 1, [Device("MS1", "bp", "st", "bn", 1)]),
         device_row("nstart3", "n", 1, 1, [Device("MS3", "st", "bn", "vss", 1)]),

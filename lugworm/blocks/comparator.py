@@ -1,0 +1,97 @@
+"""Comparators comp_nin and comp_pin of vaf_osc, assembled like the integrator OTAs."""
+
+from lugworm.blocks import assemble as A
+from lugworm.blocks.ota import PORTS, Device, OtaError, bias, current_mirror, device_row, input_pair, place
+
+
+class ComparatorError(OtaError):
+    pass
+
+
+def parts_nin():
+    # The pair's inm device drains into the mirror output o1, so o1 rises with inp.
+    parts = bias()
+    parts += [
+        input_pair("pair", "n", 2.5, 0.35, 4, "MN1", "MN2", drains=("o1", "d1")),
+        current_mirror("pload", "p", 1, 0.35, 2, 2, "MP3", "MP4",
+                       {"in": "d1", "out": "o1", "src": "vdd", "bulk": "vdd"}),
+        device_row("ntail", "n", 2, 2,
+                   [Device("MN5", "tail", "bn", "vss", 10), Device("MN7", "o2", "bn", "vss", 5)]),
+        device_row("psecond", "p", 1, 0.35,
+                   [Device("MP6", "o2", "o1", "vdd", 4), Device("MP8", "out", "o2", "vdd", 1)]),
+        device_row("nlogic", "n", 0.42, 0.35,
+                   [Device("MI1", "enb", "en", "vss", 1), Device("MH1", "o2", "enb", "vss", 1),
+                    Device("MN8", "out", "o2", "vss", 1)]),
+        # MH2 holds o1 up against the whole tail current while en is low
+        device_row("penable", "p", 1, 1,
+                   [Device("MI2", "enb", "en", "vdd", 1), Device("MH2", "o1", "en", "vdd", 2)]),
+    ]
+    return parts
+
+
+def parts_pin():
+    # Three inversions follow o1, so out is high while inm is above inp: side b's node falls
+    # through its threshold on inm, and out falls at the crossing as in comp_nin.
+    parts = bias(pbias_w=2)
+    parts += [
+        input_pair("pair", "p", 5, 0.35, 4, "MP1", "MP2", drains=("o1", "d1")),
+        current_mirror("nload", "n", 0.5, 0.35, 2, 2, "MN3", "MN4",
+                       {"in": "d1", "out": "o1", "src": "vss", "bulk": "vss"}),
+        device_row("ptail", "p", 4, 2, [Device("MP5", "tail", "bp", "vdd", 22)]),
+        device_row("psecond", "p", 4, 2, [Device("MP7", "o2", "bp", "vdd", 6)]),
+        device_row("nsecond", "n", 0.5, 0.35, [Device("MN6", "o2", "o1", "vss", 8)]),
+        device_row("nlogic", "n", 0.42, 0.35,
+                   [Device("MI1", "enb", "en", "vss", 1), Device("MH1", "o1", "enb", "vss", 1),
+                    Device("MN8", "o3", "o2", "vss", 1), Device("MN9", "out", "o3", "vss", 1)]),
+        device_row("pinvert", "p", 1, 0.35,
+                   [Device("MP8", "o3", "o2", "vdd", 1), Device("MP9", "out", "o3", "vdd", 1)]),
+        device_row("penable", "p", 0.42, 1,
+                   [Device("MI2", "enb", "en", "vdd", 1), Device("MH2", "o2", "en", "vdd", 1)]),
+    ]
+    return parts
+
+
+PLANS = {"comp_nin": parts_nin, "comp_pin": parts_pin}
+
+FLOORPLANS = {
+    "comp_nin": {
+        "below": [[["pstart"], ["nbias", "nstart1"], ["pbias", "nstart3"]], [["rbias"]]],
+        "above": [[["nlogic", "psecond", "penable", "pload", "pair"], ["ntail"]]],
+    },
+    "comp_pin": {
+        "below": [[["pstart"], ["nbias", "nstart1"], ["pbias", "nstart3"]], [["rbias"]]],
+        "above": [[["pair", "nload", "nsecond", "nlogic", "pinvert", "penable"], ["ptail", "psecond"]]],
+    },
+}
+
+ORDERS = {
+    "comp_nin": ["rs_mid", "rs", "st", "bp", "bn", "vss", "vdd", "en", "enb", "out", "d1", "tail", "o2", "o1"],
+    "comp_pin": ["rs_mid", "rs", "st", "bp", "bn", "vss", "vdd", "en", "enb", "out", "o3", "d1", "tail", "o1",
+                 "o2"],
+}
+
+
+def check(name):
+    if name not in PLANS:
+        raise ComparatorError(f"unknown comparator {name!r}, use one of {sorted(PLANS)}")
+
+
+def layout(name):
+    check(name)
+    parts = PLANS[name]()
+    children, channel = place(parts, FLOORPLANS[name], ORDERS[name])
+    return A.assemble(name, children, PORTS, channel=channel, order=ORDERS[name], gather=True)
+
+
+def layout_nin():
+    return layout("comp_nin")
+
+
+def layout_pin():
+    return layout("comp_pin")
+
+
+def schematic_lines(name):
+    """Device lines of the schematic in the layout's own terms, child by child."""
+    check(name)
+    return {p.name: p.lines for p in PLANS[name]()}

@@ -40,6 +40,8 @@ These tools are not installed by `make` and must be on PATH. The kit must be at 
 
 A configuration is signed off only by a run whose last line is `SIGNOFF PASS`. A run that ends in `SIGNOFF OPEN` also exits 0, because everything that failed is listed in `signoff/pending`, the list of what is still open. CI prints that list at the end of every run.
 
+`signoff/comparators.toml` is a working configuration for the two comparators, not a CI configuration. It ends in `SIGNOFF FAIL` while their delay rows are missed, and the cells stay in `signoff/pending` (see the comparator notes).
+
 CI also prints `tests/misses.txt`, which lists failing test cases of our own by pytest node ID, each with its reason. These cases stay in and run as strict xfail, so they do not fail CI, but a listed case that starts to pass does, and so does a row naming a test that no longer exists.
 
 ## Layout
@@ -48,7 +50,7 @@ CI also prints `tests/misses.txt`, which lists failing test cases of our own by 
 |---|---|
 | `lugworm/` | the Python package: `tech/` (layers, grids, templates), `primitives/`, `blocks/`, `sizing/`, `checks/`, GDS export and netlists |
 | `benches/` | ngspice testbenches for sign-off and sizing |
-| `cells/` | hand-written schematics |
+| `cells/` | hand-written schematics, except the comparators' device lines, written out finger by finger from their block generator |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/` | symbol, LEF and Verilog views with their generators |
 | `doc/` | datasheet and design notes |
