@@ -235,6 +235,12 @@ levers (not in the repository):
    * - ``o1`` as a diode, current comparison in the second stage
      - 10 ns
 
+The same follower in ``comp_nin`` (a PMOS, with a replica of MP6), added by hand to the
+extracted netlist, gave 4.2 ns at sf_cold and 1.35 V, but at fs, 125 C and 1.65 V ``o1``
+then rested at MP6's trip and ``out`` fell before the crossing. There MP6 (4/0.35) already
+pulls ``o2`` to 0.15 V at 0.09 V of Vsg in the cell as drawn, so the follower has no room;
+holding it far enough from the trip there gave 4.5 to 4.6 ns at sf_cold.
+
 So a compact layout of ``o1``, ``o2`` and the inverters is needed in both cells, and
 ``comp_pin`` needs more current besides. Twice the current keeps the 3.65 ns share only with
 the pair at 80/0.35 (see the sizing notes), which in turn slows the cell. Once the follower

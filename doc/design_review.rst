@@ -82,7 +82,7 @@ The switching-order change (see the changes to the plan) went through a fault hu
      - A trim-coverage run at the slow passive corner with real switches (the whole-schematic step).
 
 The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
-run through the design review's comparator common-mode case, and five faults turned up on
+run through the design review's comparator common-mode case, and six faults turned up on
 the way. Both cells stay in ``signoff/pending``.
 
 .. list-table::
@@ -127,3 +127,9 @@ the way. Both cells stay in ``signoff/pending``.
      - Low
      - None needed for the bias; the delay rows run at that corner.
      - ``comp_delay_pin`` at ss_cold.
+   * - At fs, 125 C and 1.65 V the second stage of ``comp_nin`` is close to tripping at rest:
+       with ``o1`` 0.09 V below ``vdd``, MP6 (4/0.35) leaks enough to hold ``o2`` at 0.15 V
+       (the extracted cell, in a scratch deck). It leaves no room for a clamp on ``o1``.
+     - Medium
+     - Open: a longer MP6 or a stronger MN7, weighed against the delay at sf, -40 C.
+     - None yet; the next comparator revision.
