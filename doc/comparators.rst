@@ -209,7 +209,9 @@ The first stage sets the delay: ``o1`` sits on a rail before the crossing and ha
 about 0.6 V to the second stage's trip, while the pair's current grows only with the ramp.
 In the extracted netlists ``o1`` carries 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of
 wiring, against about 13 fF of devices, and ``o2`` and the tail as much again. Of the wiring
-on ``o1``, 8 and 10 fF couple to the tail and ``d1``. Scratch copies of the ``comp_pin``
+on ``o1``, 8 and 10 fF couple to the tail and ``d1``. Moving the tail row of ``comp_nin``
+below the channel, next to the pair, changed ``o1`` by -0.5 fF and ``o2`` by +1.8 fF, and
+the delay at sf_cold by +0.07 ns, so the floorplan alone is not the lever. Scratch copies of the ``comp_pin``
 schematic at ss_cold and 1.35 V, with the extracted capacitances added by hand, gave these
 levers (not in the repository):
 
