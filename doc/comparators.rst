@@ -159,15 +159,15 @@ and sf_cold and 1.35, 1.5 and 1.65 V.
      - met
 
 The delay limits are the comparator shares of the drawn pairs from the headroom command (see
-the sizing notes). They assume a 10 uA tail; the cells' own tails carry 5.4 to 8.2 uA at
--40 C and 1.35 V over the resistor corners, (a scratch operating-point run, not in the repository), which would widen the shares a
-little, but not enough to close either row.
+the sizing notes). They assume a 10 uA tail; the cells' own tails carry 5.4 to 8.2 uA at -40 C
+and 1.35 V over the resistor corners (a scratch operating-point run, not in the repository),
+which would widen the shares a little, but not enough to close either row.
 
-Kickback, extracted, is largest in ``comp_nin`` at the top of its window: 5.1 fC at tt and
-1.65 V, 4.5 fC at ss_cold and 1.65 V; ``comp_pin`` draws at most 1.2 fC. The ideal-element
-deck with 8 fC kicked into each timing node at its crossing moves the period by -0.141 % and
-+0.136 % (the ``two_kick`` runs of ``python -m lugworm.sizing.ideal``), against 3.5 % for q
-over the charging current.
+Kickback, in the same extracted run, is largest in ``comp_nin`` at the top of its window: 5.1
+fC at tt and 1.65 V, 4.5 fC at ss_cold and 1.65 V; ``comp_pin`` draws at most 1.2 fC. The
+ideal-element deck with 8 fC kicked into each timing node at its crossing moves the period by
+-0.141 % and +0.136 % (the ``two_kick`` runs of ``python -m lugworm.sizing.ideal``), against
+3.5 % for q over the charging current.
 
 The hand estimate of ``lugworm.sizing.comparator.ramp_delay`` (gm, ``o1`` capacitance,
 swing to the second stage's trip, tail current) gives 1.95 ns for the ``comp_nin``
@@ -206,13 +206,15 @@ Why the rows are missed
 -----------------------
 
 The first stage sets the delay: ``o1`` sits on a rail before the crossing and has to swing
-about 0.6 V to the second stage's trip, while the pair's current grows only with the ramp.
-In the extracted netlists ``o1`` carries 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of
-wiring, against about 13 fF of devices, and ``o2`` and the tail as much again. Of the wiring
-on ``o1``, 8 and 10 fF couple to the tail and ``d1``. Moving the tail row of ``comp_nin``
-below the channel, next to the pair, changed ``o1`` by -0.5 fF and ``o2`` by +1.8 fF, and
-the delay at sf_cold by +0.07 ns, so the floorplan alone is not the lever. Scratch copies of the ``comp_pin``
-schematic at ss_cold and 1.35 V, with the extracted capacitances added by hand, gave these
+about 0.6 V to the second stage's trip (``comp_pin`` schematic, ss_cold, in a scratch run),
+while the pair's current grows only with the ramp. In the netlists extracted by ``signoff run
+signoff/comparators.toml``, ``o1`` carries 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of
+wiring, against 17.8 fF of devices on ``o1`` of ``comp_nin`` by the hand calculation in
+``tests/test_comparator.py``, and ``o2`` and the tail as much again. Of the wiring on ``o1``, 8
+and 10 fF couple to the tail and ``d1``. Moving the tail row of ``comp_nin`` below the channel,
+next to the pair, changed ``o1`` by -0.5 fF and ``o2`` by +1.8 fF, and the delay at sf_cold by
++0.07 ns, so the floorplan alone is not the lever. Scratch copies of the ``comp_pin`` schematic
+at ss_cold and 1.35 V, with the extracted capacitances added as lumped capacitors, gave these
 levers (not in the repository):
 
 .. list-table::
@@ -237,7 +239,7 @@ levers (not in the repository):
    * - ``o1`` as a diode, current comparison in the second stage
      - 10 ns
 
-The same follower in ``comp_nin`` (a PMOS, with a replica of MP6), added by hand to the
+The same follower in ``comp_nin`` (a PMOS, with a replica of MP6), added to a copy of the
 extracted netlist, gave 4.2 ns at sf_cold and 1.35 V, but at fs, 125 C and 1.65 V ``o1``
 then rested at MP6's trip and ``out`` fell before the crossing. There MP6 (4/0.35) already
 pulls ``o2`` to 0.15 V at 0.09 V of Vsg in the cell as drawn, so the follower has no room;

@@ -104,11 +104,12 @@ the way. Both cells stay in ``signoff/pending``.
      - The delay rows of ``signoff/comparators.toml`` and the sweep command in the comparator
        notes.
    * - Extraction roughly doubles the schematic delay: 3.29 to 5.73 ns (``comp_nin``) and
-       4.04 to 7.58 ns (``comp_pin``) at ss_cold and 1.35 V. ``o1`` carries 19 and 23 fF of
-       wiring against about 13 fF of devices.
+       4.04 to 7.58 ns (``comp_pin``) at ss_cold and 1.35 V (the two runs of the comparator
+       notes' results). ``o1`` carries 19 and 23 fF of
+       wiring, against 17.8 fF of devices on ``o1`` of ``comp_nin`` by hand calculation.
      - High
      - Open. The assembler's gathered spines shortened the tracks (``o1`` of ``comp_pin``
-       from 41 to 23 fF), not enough.
+       from 41 to 23 fF in Magic extractions of the layout before and after), not enough.
      - The same rows, extracted.
    * - ``comp_nin`` with MH2 at 0.42/1 failed its first decision when the inputs sat on the
        wrong side during reset: MH2 could not hold ``o1`` against the whole tail current.

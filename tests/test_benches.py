@@ -1,4 +1,5 @@
-"""The pair and mirror benches against known offsets and ratio errors, on the schematics."""
+"""The pair and mirror benches against known offsets and ratio errors, on the schematics, and
+the plain form that signoff needs of every bench deck."""
 
 import re
 from pathlib import Path
@@ -114,3 +115,14 @@ def test_figures_refuse_garbled_values():
     with pytest.raises(ValueError):
         figures("offset_mv = 1.2.3\n")
     assert figures("pair n4: tail 0.2 V\noffset_mv = 0.5\n") == {"offset_mv": [0.5]}
+
+
+@pytest.mark.parametrize("deck, cells", [("loop.sp", {"ota_pin": 2, "ota_nin": 2}),
+                                         ("comp.sp", {"comp_nin": 5, "comp_pin": 5})])
+def test_deck_names_its_cells_and_no_models(deck, cells):
+    text = (ROOT / "benches" / deck).read_text()
+    assert text.split("\n", 1)[0].strip()
+    for cell, count in cells.items():
+        assert len(re.findall(rf"(?m)^X\w+ .* {cell}$", text)) == count, cell
+    assert not re.search(r"(?im)^\s*\.(lib|include|inc|model|temp)\b", text)
+    assert re.search(r"(?m)^Vdd vdd 0 \{vdd\}$", text)

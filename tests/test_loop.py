@@ -172,11 +172,3 @@ def test_missing_cell_fails(tmp_path):
     with pytest.raises(ota.OtaError):
         ota.simulate(ideal_bench(), TYPICAL, tmp_path / "run", [cell])
 
-
-def test_bench_names_the_cells_and_no_models():
-    text = BENCH.read_text()
-    assert text.split("\n", 1)[0].strip()
-    assert len(re.findall(r"(?m)^X\w+ .* ota_pin$", text)) == 2
-    assert len(re.findall(r"(?m)^X\w+ .* ota_nin$", text)) == 2
-    assert not re.search(r"(?im)^\s*\.(lib|include|inc|model|temp)\b", text)
-    assert re.search(r"(?m)^Vdd vdd 0 \{vdd\}$", text)

@@ -311,11 +311,11 @@ def drawn_report(results, vdd=HEADROOM_VDD):
         margin_corner, margin = worst(margins(results, pair, tail, "edge"), pick=min)
         start = f"| {comparator} | {pair} | {tail} | {margin:.3f} | {corner_name(margin_corner)} |"
         try:
-            corner, delay = drawn_delay(results, comparator, vdd)
+            corner, share = comparator_share(results, comparator, vdd)
         except BudgetError as error:
             lines.append(f"{start} {error} | | |")
             continue
-        lines.append(f"{start} {delay:.2f} | {corner_name(corner)} | {delay - LATCH_AND_DRIVERS_NS:.2f} |")
+        lines.append(f"{start} {share + LATCH_AND_DRIVERS_NS:.2f} | {corner_name(corner)} | {share:.2f} |")
     return "\n".join(lines)
 
 
