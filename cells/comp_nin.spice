@@ -26,6 +26,15 @@ XMB4_3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34
 XMB3_2 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_3 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XD_pbias_9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_nstart1_0 bp vss bp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XMS1_0 bp st bn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XD_nstart1_2 bn vss bn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XD_nstart3_0 st vss st vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMS3_0 st bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_nstart3_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pstart_0 st vdd st vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XMS2_0 st bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XD_pstart_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XD_rbias_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_0 rs rs_a_1 vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_1 rs_a_1 rs_a_2 vss sky130_fd_pr__res_high_po_0p35 l=8.125
@@ -36,15 +45,6 @@ XRS_B_1 rs_b_1 rs_b_2 vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_B_2 rs_b_2 rs_b_3 vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_B_3 rs_b_3 vss vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XD_rbias_1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=8.125
-XD_nstart1_0 bp vss bp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XMS1_0 bp st bn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XD_nstart1_2 bn vss bn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XD_nstart3_0 st vss st vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMS3_0 st bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_nstart3_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_pstart_0 st vdd st vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XMS2_0 st bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XD_pstart_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 
 * input stage
 XD_pair_0 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.425 as=0.425 pd=2.84 ps=2.84
@@ -93,22 +93,34 @@ XMN7_1 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34
 XMN7_2 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
 XMN7_3 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
 XMN7_4 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XD_ntail_16 o2 vss o2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN7_5 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN7_6 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN7_7 o2 bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMNR_0 c bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMNR_1 c bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XD_ntail_21 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
 XD_psecond_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP6_0 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP6_1 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP6_2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP6_3 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMPR_0 c o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMPR_1 c o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_7 vdd vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMF_0 vss c o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMF_1 vss c o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_10 o1 vdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP8_0 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_psecond_6 out vdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_12 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 
 * enable and inverter
 XD_nlogic_0 enb vss enb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMI1_0 enb en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMH1_0 o2 enb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XD_nlogic_3 o2 vss out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XD_nlogic_3 o2 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMN8_0 out o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
-XD_nlogic_5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XMN8_1 out o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
+XD_nlogic_6 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XD_penable_0 enb vdd enb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMI2_0 enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMH2_0 o1 en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.17 as=0.17 pd=1.34 ps=1.34

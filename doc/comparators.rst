@@ -7,12 +7,13 @@ Their schematics in ``cells/`` hold device lines written out finger by finger fr
 ``lugworm/blocks/comparator.py``, and both are laid out whole from the primitives by the block
 assembler.
 
-**Status: not signed off.** Both cells are DRC and LVS clean and extracted, but both miss
-their delay rows on the extracted layout, and ``comp_pin`` already misses on the schematic.
-The cells stay in ``signoff/pending`` and out of the oscillator configurations, so the loop
-bench still loads the OTAs with the stand-in pairs. Their rows live in the working
-configuration ``signoff/comparators.toml``, which is not a CI configuration and ends
-SIGNOFF FAIL.
+**Status: not signed off.** Both cells are DRC and LVS clean and extracted. ``comp_nin``
+meets its delay, recovery and reset rows on the extracted cell at every corner; ``comp_pin``
+misses its delay and recovery rows, and at fs, 125 C and 1.35 V it rests in the decided state
+at the low end of its window. Both cells stay in ``signoff/pending`` and out of the
+oscillator configurations until ``comp_pin`` is done, so the loop bench still loads the OTAs
+with the stand-in pairs. Their rows live in the working configuration
+``signoff/comparators.toml``, which is not a CI configuration and ends SIGNOFF FAIL.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -42,7 +43,16 @@ current-source-loaded second stage and CMOS inverters to ``out``: one in ``comp_
 whose knee lies below that of the plan's L = 1 um tails (see the sizing notes, comparator
 input pairs).
 
-Sizes are W/L in um, summed over the fingers.
+``comp_nin`` clamps ``o1`` while it waits. Without the clamp, ``o1`` rests at ``vdd`` and
+has to fall about 0.6 V to the second stage's trip after the crossing. MPR and MNR copy MP6
+and MN7 at half the current per MP6 finger, so their output ``c`` falls as soon as MP6
+would carry less than half of MN7's current, and the follower MF then sinks the pair's
+current from ``o1``. ``o1`` rests where MP6 carries half of MN7's current: 52 mV above the
+mirror's level on the schematic at tt and 1.5 V (``tests/test_comparator.py``). At sf,
+-40 C and 1.35 V, MF's gate reaches ``vss`` first and ``o1`` rests 0.12 V above the mirror's
+level (the extracted cell in a scratch deck). Where MP6 leaks more than half of MN7's
+current (fs and ff at 125 C), ``c`` stays high and ``o1`` rises to ``vdd`` as without the
+clamp; MN7 is sized to hold ``o2`` down against MP6's leakage there.
 
 .. list-table:: ``comp_nin``
    :header-rows: 1
@@ -63,10 +73,13 @@ Sizes are W/L in um, summed over the fingers.
      - nfet 20/2
      - tail
    * - MP6, MN7
-     - pfet 4/0.35, nfet 10/2
+     - pfet 4/0.35, nfet 16/2
      - second stage
+   * - MPR, MNR, MF
+     - pfet 2/0.35, nfet 4/2, pfet 2/0.35
+     - ``o1`` clamp
    * - MP8, MN8
-     - pfet 1/0.35, nfet 0.42/0.35
+     - pfet 1/0.35, nfet 0.84/0.35
      - output inverter
    * - MI1, MI2
      - nfet 0.42/0.35, pfet 1/1
@@ -120,14 +133,24 @@ core at its peak (``python -m lugworm.sizing.choice``), at both ends and the mid
 window, into 10 fF. It prints the delay from the crossing to ``out`` at vdd/2, the charge
 each comparator draws from the timing node from 2 ns before to 6 ns after the crossing less
 the steady current, a reset check (inputs on the wrong side while ``en`` is low, then the
-first decision) and the supply current of both cells over one period.
+first decision), and, with the node held past its threshold for 6 ns and then pulled back,
+the recovery (from the node's return through its threshold to ``out`` high again) and the
+supply current of both cells over one period. A comparator that never decides, or whose
+``out`` is low before the crossing, reads a delay of 27 ns; one that has not decided when its
+node turns, or never comes back, reads a recovery past 20 ns. ``tests/test_benches.py`` runs
+the bench on ideal comparators behind a 2 ns delay line (2.0 ns read for both figures), and on
+an early and a stuck one.
+
+The recovery row holds 10 ns: the other comparator's crossing comes half a period (15.6 ns)
+after this one, and this node turns back at most 4.6 ns (the delay rows) plus about 1 ns
+(latch and drivers) after it.
 
 Results
 -------
 
 From ``signoff run signoff/comparators.toml`` (extracted, capacitance only) and
-``signoff sim signoff/comparators.toml comp --schematic``, at tt, ss_cold, ff_hot, fs_cold
-and sf_cold and 1.35, 1.5 and 1.65 V.
+``signoff sim signoff/comparators.toml comp --schematic``, at tt, ss_cold, ff_hot, fs_cold,
+sf_cold, fs_hot and sf_hot and 1.35, 1.5 and 1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +162,23 @@ and sf_cold and 1.35, 1.5 and 1.65 V.
      - Status
    * - ``comp_delay_nin``
      - 4.6 ns
-     - 3.29 ns (ss_cold, 1.35 V)
-     - 6.01 ns (sf_cold, 1.35 V); 4.87 ns at tt, 1.35 V
-     - missed
+     - 2.51 ns (sf_hot, 1.35 V)
+     - 4.45 ns (sf_cold, 1.35 V)
+     - met
    * - ``comp_delay_pin``
      - 3.6 ns
-     - 4.04 ns (ss_cold, 1.35 V)
-     - 7.58 ns (ss_cold, 1.35 V); 4.47 ns at best (ff_hot, 1.65 V)
+     - 4.04 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot, 1.35 V, 0.299 vdd
+     - 7.58 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot, 1.35 V, 0.299 vdd
+     - missed
+   * - ``comp_recovery_nin``
+     - 10 ns
+     - 3.30 ns (fs_hot, 1.65 V)
+     - 9.52 ns (ff_hot, 1.65 V)
+     - met
+   * - ``comp_recovery_pin``
+     - 10 ns
+     - 9.29 ns (sf_cold, 1.35 V)
+     - 20.9 ns (ss_cold, 1.35 V: not decided when its node turns); 18.2 to 18.8 ns at tt
      - missed
    * - ``comp_reset``
      - 1
@@ -154,24 +187,28 @@ and sf_cold and 1.35, 1.5 and 1.65 V.
      - met
    * - ``comp_supply_current``
      - 50 uA
-     - 27.5 uA (tt)
-     - 24.7 uA (tt)
+     - 42.9 uA (tt)
+     - 49.9 uA (tt): ``comp_nin`` 32.3, ``comp_pin`` 17.6
      - met
 
 The delay limits are the comparator shares of the drawn pairs from the headroom command (see
 the sizing notes). They assume a 10 uA tail; the cells' own tails carry 5.4 to 8.2 uA at -40 C
-and 1.35 V over the resistor corners (a scratch operating-point run, not in the repository),
-which would widen the shares a little, but not enough to close either row.
+and 1.35 V over the resistor corners (a scratch operating-point run, not in the repository).
 
-Kickback, in the same extracted run, is largest in ``comp_nin`` at the top of its window: 5.1
-fC at tt and 1.65 V, 4.5 fC at ss_cold and 1.65 V; ``comp_pin`` draws at most 1.2 fC. The
+``comp_nin`` leaves 0.7 uA of the current budget. A faster ``comp_pin`` will need more
+current than the drawn one, so one of the two must give some back.
+
+Kickback, in the same extracted run, is largest in ``comp_nin`` at the top of its window:
+3.7 fC at sf_hot and 1.65 V; ``comp_pin`` draws at most 2.1 fC (fs_hot, 1.65 V). The
 ideal-element deck with 8 fC kicked into each timing node at its crossing moves the period by
 -0.141 % and +0.136 % (the ``two_kick`` runs of ``python -m lugworm.sizing.ideal``), against
 3.5 % for q over the charging current.
 
-The hand estimate of ``lugworm.sizing.comparator.ramp_delay`` (gm, ``o1`` capacitance,
-swing to the second stage's trip, tail current) gives 1.95 ns for the ``comp_nin``
-schematic at tt and 1.5 V against 2.63 ns from the bench (``tests/test_comparator.py``).
+The hand estimate of ``lugworm.sizing.comparator.two_stage_delay`` (pair gm and tail current
+onto the ``o1`` capacitance until ``o1`` has left its clamp for the second stage's trip, then
+MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.72 ns for the ``comp_nin``
+schematic at tt and 1.5 V, against 2.26 ns from the bench (``tests/test_comparator.py``); it
+leaves out the inverter and MP6's Miller capacitance.
 
 Common-mode case
 ----------------
@@ -189,68 +226,83 @@ with all six window parameters set.
      - ``comp_nin``
      - ``comp_pin``
    * - ss_cold
-     - 5.50 to 5.75 ns
+     - 4.22 to 4.34 ns
      - 7.21 to 7.81 ns (worst at 0.55 vdd)
    * - fs_cold
-     - 4.74 to 4.87 ns
+     - 4.15 to 4.32 ns
      - 6.95 to 7.78 ns (worst at 0.25 vdd)
    * - sf_cold
-     - 5.78 to 6.21 ns (worst at 0.75 vdd)
+     - 4.36 to 4.61 ns (worst at 0.75 vdd)
      - 6.75 to 7.35 ns
 
-The delay stays within 0.6 ns over the whole range, so neither tail runs out of headroom
-inside it, but every point misses its row; the first to fail is the whole range. The worst
-``comp_nin`` corner is sf, where its PMOS second stage is slow, not ss.
+``comp_nin`` first fails at sf_cold and 0.75 vdd, 0.05 vdd past the top of its window, by
+0.01 ns; ``comp_pin`` fails everywhere. The far end of each range is kept as a row,
+``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
-Why the rows are missed
------------------------
+Why ``comp_pin`` misses its rows
+--------------------------------
 
-The first stage sets the delay: ``o1`` sits on a rail before the crossing and has to swing
-about 0.6 V to the second stage's trip (``comp_pin`` schematic, ss_cold, in a scratch run),
-while the pair's current grows only with the ramp. In the netlists extracted by ``signoff run
-signoff/comparators.toml``, ``o1`` carries 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of
-wiring, against 17.8 fF of devices on ``o1`` of ``comp_nin`` by the hand calculation in
-``tests/test_comparator.py``, and ``o2`` and the tail as much again. Of the wiring on ``o1``, 8
-and 10 fF couple to the tail and ``d1``. Moving the tail row of ``comp_nin`` below the channel,
-next to the pair, changed ``o1`` by -0.5 fF and ``o2`` by +1.8 fF, and the delay at sf_cold by
-+0.07 ns, so the floorplan alone is not the lever. Scratch copies of the ``comp_pin`` schematic
-at ss_cold and 1.35 V, with the extracted capacitances added as lumped capacitors, gave these
-levers (not in the repository):
+Before the clamp, both cells were slow for the same reason: ``o1`` sits on a rail before the
+crossing and has to swing about 0.6 V to the second stage's trip (``comp_pin`` schematic,
+ss_cold, in a scratch run), while the pair's current grows only with the ramp. In the
+extracted netlists ``o1`` carries 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of wiring,
+against 17.8 fF of devices on ``o1`` of ``comp_nin`` by hand calculation, and ``o2`` and the
+tail as much again. Moving the tail row of ``comp_nin`` next to the pair changed the delay at
+sf_cold by +0.07 ns, so the floorplan alone is not the lever.
+
+``comp_pin`` has three faults of its own, all in the extracted run of the results:
+
+- Delay: 7.58 ns at ss_cold and 1.35 V against 3.6 ns.
+- Recovery: MP7 pulls ``o2`` back up with 6/22 of the tail current, so ``out`` comes back
+  18 to 21 ns after the node, against 10 ns.
+- At fs, 125 C, 1.35 V and the low end of the window (0.40 V), the pair has no drain
+  headroom: its tail sits at 0.64 V, ``d1`` at 0.62 V and ``o1`` at 0.56 V (an operating
+  point of the schematic), both halves carry the same current although the inputs are 108 mV
+  apart, and ``o1`` rests above MN6's trip, so ``out`` is low before the crossing. The NMOS
+  mirror needs more Vgs there than the PMOS pair leaves it.
+
+Scratch cells for ``comp_pin``, drawn by the generator with changed parts, extracted, and run
+in the comp bench's delay instances at ss and sf, -40 C and 1.35 V, and at fs, 125 C and 1.65 V
+(not in the repository):
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - Delay, worst of the window
-   * - none (schematic plus extracted wiring)
-     - 7.6 ns
-   * - ``o1`` wiring cut to 5 fF, the rest about halved
-     - 4.9 ns
-   * - that, and the tail doubled to 176/2
-     - 3.5 ns
-   * - extracted wiring, tail doubled
-     - 5.0 ns
-   * - extracted wiring, tail doubled, ``o1`` held near the second stage's trip (0.45 to
-       0.59 V at -40 C) by an NMOS follower whose gate comes from a replica of MN6 (four
-       devices)
-     - 3.5 ns (3.4 ns at sf, 3.3 ns at fs, -40 C)
-   * - that, with the pair at 80/0.35 to keep its headroom
-     - 3.9 ns, and at fs, 125 C and 1.65 V ``o2`` rests at 0.88 V, next to a false decision
-   * - ``o1`` as a diode, current comparison in the second stage
-     - 10 ns
+     - Delay, worst
+     - Fault
+   * - Current-mirror first stage (output current onto one node) and one inverter
+     - 5.8 ns (``comp_nin`` the same way: 5.2 ns)
+     - too slow: the output node still swings from a rail
+   * - The ``comp_nin`` clamp (replica of MN6 and MP7, NMOS follower), tail 176/2, pair
+       80/0.35, wider inverters
+     - 3.93 ns
+     - share only 3.67 ns (PMOS 80/0.35 at 20 uA); ``c`` is driven by 0.45 uA, so the clamp
+       loop settles in more than 10 ns: the reset check fails, and at fs_hot, 1.35 V ``out``
+       falls before the crossing
+   * - A fixed-bias clamp (MF's gate on two diodes, replicas of MN6 and MF), pair 80/0.35 with
+       its n-well on the tail, tail 176/2
+     - 3.9 to 4.1 ns
+     - share 4.63 ns (sizing notes), but at fs, 125 C, 1.65 V and the low end the pair runs
+       out of drain headroom as above and ``out`` falls before the crossing
+   * - The same with the NMOS mirror at 12/0.35
+     - 4.4 ns
+     - no false decision, but 6.3 ns at fs, 125 C, 1.65 V and the low end
+   * - The same at a 15 uA tail (share 5.13 ns)
+     - 4.8 ns
+     - 8.5 ns at fs, 125 C, 1.65 V and the low end
 
-The same follower in ``comp_nin`` (a PMOS, with a replica of MP6), added to a copy of the
-extracted netlist, gave 4.2 ns at sf_cold and 1.35 V, but at fs, 125 C and 1.65 V ``o1``
-then rested at MP6's trip and ``out`` fell before the crossing. There MP6 (4/0.35) already
-pulls ``o2`` to 0.15 V at 0.09 V of Vsg in the cell as drawn, so the follower has no room;
-holding it far enough from the trip there gave 4.5 to 4.6 ns at sf_cold.
+So the PMOS pair needs its n-well on its source to keep the delay share at the top of the
+window, and an NMOS load with little Vgs, or a folded load, at the bottom. Neither is drawn
+yet.
 
-So a compact layout of ``o1``, ``o2`` and the inverters is needed in both cells, and
-``comp_pin`` needs more current besides. Twice the current keeps the 3.65 ns share only with
-the pair at 80/0.35 (see the sizing notes), which in turn slows the cell. Once the follower
-holds ``o1``, ``o2`` falls 2.6 ns after the crossing and the two minimum inverters take
-another 1.0 ns into their extracted wiring.
-None of this is in the cells yet.
+``comp_nin`` revisions on the way to the drawn cell (scratch extractions, sf_cold and ss_cold
+at 1.35 V, fs_hot at 1.65 V): the clamp at 0.4 of MN7's current with MN7 at 10/2 gave 4.27
+ns, but at fs and 125 C MP6 (4/0.35) leaks 1.9 uA per finger with 0.06 V of Vsg (an
+operating point), more than MN7 carried, so ``o2`` rested near 0.9 V and ``out`` came back
+16 ns after the node. MP6 at L = 0.5 um cut the leakage but gave 5.1 ns; MP6 at 3/0.35 or
+2/0.35 with a stronger MN7 gave 4.8 to 4.9 ns. MN7 at 16/2 with the clamp at half its current
+is the drawn cell.
 
 Not run
 -------

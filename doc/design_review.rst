@@ -83,7 +83,8 @@ The switching-order change (see the changes to the plan) went through a fault hu
 
 The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
 run through the design review's comparator common-mode case, and six faults turned up on
-the way. Both cells stay in ``signoff/pending``.
+the way; the ``o1`` clamp of ``comp_nin``, the recovery rows and the 125 C corners of the
+comparator configuration added five more. Both cells stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +100,10 @@ the way. Both cells stay in ``signoff/pending``.
        moves less than 0.6 ns over the range, so the tails hold; the cells are slow
        everywhere.
      - High
-     - None yet. The levers found are in the comparator notes: a compact layout of ``o1``,
-       ``o2`` and the inverters, and more tail current in ``comp_pin``.
-     - The delay rows of ``signoff/comparators.toml`` and the sweep command in the comparator
-       notes.
+     - ``comp_nin``: ``o1`` clamped near the second stage's trip; now 4.15 to 4.61 ns, first
+       failing at sf_cold and 0.75 vdd, outside its window, by 0.01 ns. ``comp_pin``: none yet,
+       6.75 to 7.81 ns (the same runs, ``signoff sim`` in the comparator notes).
+     - ``comp_delay_nin_cm`` and ``comp_delay_pin_cm`` of ``signoff/comparators.toml``.
    * - Extraction roughly doubles the schematic delay: 3.29 to 5.73 ns (``comp_nin``) and
        4.04 to 7.58 ns (``comp_pin``) at ss_cold and 1.35 V (the two runs of the comparator
        notes' results). ``o1`` carries 19 and 23 fF of
@@ -129,8 +130,31 @@ the way. Both cells stay in ``signoff/pending``.
      - None needed for the bias; the delay rows run at that corner.
      - ``comp_delay_pin`` at ss_cold.
    * - At fs, 125 C and 1.65 V the second stage of ``comp_nin`` is close to tripping at rest:
-       with ``o1`` 0.09 V below ``vdd``, MP6 (4/0.35) leaks enough to hold ``o2`` at 0.15 V
-       (the extracted cell, in a scratch deck). It leaves no room for a clamp on ``o1``.
+       MP6 (4/0.35) leaks 1.9 uA per finger at 0.06 V of Vsg (an operating point), so with MN7
+       at 10/2 ``o2`` rested near 0.9 V and ``out`` came back 16 ns after the node.
+     - High
+     - MN7 is 16/2, and the clamp holds MP6 at half of its current; MP6 at L = 0.5 um cut the
+       leakage but missed the delay row (5.1 ns).
+     - ``comp_recovery_nin`` and ``comp_delay_nin`` at fs_hot and ff_hot.
+   * - No row held the comparators' return: ``comp_pin`` brings ``out`` back 18 to 21 ns
+       after its node turns, while the other comparator decides about 10 ns later.
+     - High
+     - None yet for ``comp_pin`` (MP7 carries 6/22 of the tail).
+     - ``comp_recovery_nin`` and ``comp_recovery_pin``.
+   * - The comparator configuration had no 125 C corner on fs or sf. ``comp_pin`` at fs, 125 C,
+       1.35 V and 0.299 vdd rests in the decided state, on the schematic too: its pair's drains
+       sit within 80 mV of its tail, against the NMOS mirror's Vgs.
+     - High
+     - Open. A PMOS pair with its n-well on its source, which the delay share wants, makes it
+       worse (comparator notes).
+     - fs_hot and sf_hot in ``signoff/comparators.toml``; ``comp_delay_pin`` there.
+   * - The comp bench read an ``out`` that was already low as no value, voiding the corner's
+       other figures, and a comparator that had not decided when its node turned as recovered.
      - Medium
-     - Open: a longer MP6 or a stronger MN7, weighed against the delay at sf, -40 C.
-     - None yet; the next comparator revision.
+     - Both now read past their rows (27 ns and more than 20 ns).
+     - ``tests/test_benches.py``, the comp bench on an early and a stuck ideal comparator.
+   * - The replica clamp tried in ``comp_pin`` drives its gate node with 0.45 uA. After a
+       jump of the inputs, the loop took more than 10 ns to settle and ``out`` fell early.
+     - Medium
+     - Not drawn; a clamp for ``comp_pin`` needs its gate node driven harder or a fixed bias.
+     - ``comp_reset``, whose inputs jump while ``en`` is low.

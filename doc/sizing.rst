@@ -307,6 +307,32 @@ same command, at a 20 uA tail on PMOS 176/2:
      - +10 mV (sf)
      - 4.67 ns (sf)
      - 3.67 ns
+   * - PMOS 80/0.35, n-well on its source
+     - +37 mV (sf)
+     - 5.63 ns (sf)
+     - 4.63 ns
+
+The same at 15 uA on PMOS 132/2:
+
+.. list-table:: ``comp_pin`` options at 15 uA, same conditions
+   :header-rows: 1
+
+   * - Pair (per device)
+     - Tail margin at 0.709 V
+     - Largest delay
+     - Comparator share
+   * - PMOS 80/0.35
+     - +21 mV (sf)
+     - 5.17 ns (sf)
+     - 4.17 ns
+   * - PMOS 80/0.35, n-well on its source
+     - +51 mV (sf)
+     - 6.13 ns (sf)
+     - 5.13 ns
+
+These hold the top of the window only. An n-well on the source lowers the pair's Vsg at the
+bottom of the window as well, where at fs and 125 C the pair's drains then meet the NMOS
+mirror's Vgs (see the comparator notes).
 
 Switch leakage
 --------------

@@ -126,3 +126,43 @@ def test_deck_names_its_cells_and_no_models(deck, cells):
         assert len(re.findall(rf"(?m)^X\w+ .* {cell}$", text)) == count, cell
     assert not re.search(r"(?im)^\s*\.(lib|include|inc|model|temp)\b", text)
     assert re.search(r"(?m)^Vdd vdd 0 \{vdd\}$", text)
+
+
+# the comp bench on ideal stand-ins: a comparator with a known delay, one whose out starts
+# low, and one whose out never comes back
+def stand_in(name, sense, delay="2n", stuck=False):
+    """An ideal comparator behind an ideal delay line, out high while sense is the higher input."""
+    high, low = ("inp", "inm") if sense == "inp" else ("inm", "inp")
+    drive = f"{{vdd}}*(0.5 + 0.5*tanh((v({high}) - v({low}))/1m))"
+    if stuck:
+        drive = f"{drive}*u(7n - time)"
+    # out high while en is low
+    drive = f"({{vdd}} - ({{vdd}} - {drive})*v(en)/{{vdd}})"
+    return f""".subckt {name} inp inm out vdd vss en
+Bdrive line 0 v = 2*{drive}
+Rsource line near 50
+Tdelay near 0 far 0 z0=50 td={delay}
+Rload far 0 50
+Bout out 0 v = v(far)
+.ends {name}"""
+
+
+def comp_bench(tmp_path, nin, pin):
+    title, body = (ROOT / "benches/comp.sp").read_text().split("\n", 1)
+    return figures(simulate("\n".join([title, nin, pin, body]), tmp_path))
+
+
+def test_comp_bench_reads_a_known_delay_and_recovery(tmp_path):
+    found = comp_bench(tmp_path, stand_in("comp_nin", "inp"), stand_in("comp_pin", "inm"))
+    for name in ("delay_nin_ns", "delay_pin_ns"):
+        assert found[name] == pytest.approx([2.0] * 3, abs=0.05), name
+    for name in ("recover_nin_ns", "recover_pin_ns"):
+        assert found[name] == pytest.approx([2.0], abs=0.1), name
+    assert found["reset_ok"] == [1.0, 1.0]
+
+
+def test_comp_bench_fails_an_early_and_a_stuck_comparator(tmp_path):
+    found = comp_bench(tmp_path, stand_in("comp_nin", "inm"), stand_in("comp_pin", "inm", stuck=True))
+    assert min(found["delay_nin_ns"]) > 20
+    assert max(found["delay_pin_ns"]) < 3 and found["recover_pin_ns"][0] > 15
+    assert found["reset_ok"][0] == 0.0

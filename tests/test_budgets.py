@@ -143,7 +143,7 @@ def test_every_pairing_is_in_the_deck():
     lines = (budgets.DECKS / "headroom.sp").read_text().splitlines()
     loops = [line.split()[2:] for line in lines if line.startswith("foreach tag")]
     pairings = list(budgets.pairings())
-    assert ("p40t_20", "tp176l2_20") in pairings
+    assert ("p40t_20", "tp176l2_20") in pairings and ("p80t_15", "tp132l2_15") in pairings
     for pair, tail in pairings:
         assert any(pair in loop for loop in loops)
         assert sum(tail in loop for loop in loops) == 2

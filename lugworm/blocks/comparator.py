@@ -16,12 +16,17 @@ def parts_nin():
         current_mirror("pload", "p", 1, 0.35, 2, 2, "MP3", "MP4",
                        {"in": "d1", "out": "o1", "src": "vdd", "bulk": "vdd"}),
         device_row("ntail", "n", 2, 2,
-                   [Device("MN5", "tail", "bn", "vss", 10), Device("MN7", "o2", "bn", "vss", 5)]),
+                   [Device("MN5", "tail", "bn", "vss", 10), Device("MN7", "o2", "bn", "vss", 8),
+                    Device("MNR", "c", "bn", "vss", 2)]),
+        # o1 clamp: MPR and MNR copy MP6 and MN7 at half of MN7's current per MP6 finger, and
+        # MF follows c, so o1 rests where MP6 carries half of MN7's current. MN7 is sized
+        # to outrun MP6's leakage at fs, 125 C and 1.65 V, where the clamp lets go of o1.
         device_row("psecond", "p", 1, 0.35,
-                   [Device("MP6", "o2", "o1", "vdd", 4), Device("MP8", "out", "o2", "vdd", 1)]),
+                   [Device("MP6", "o2", "o1", "vdd", 4), Device("MPR", "c", "o1", "vdd", 2),
+                    Device("MF", "vss", "c", "o1", 2), Device("MP8", "out", "o2", "vdd", 1)]),
         device_row("nlogic", "n", 0.42, 0.35,
                    [Device("MI1", "enb", "en", "vss", 1), Device("MH1", "o2", "enb", "vss", 1),
-                    Device("MN8", "out", "o2", "vss", 1)]),
+                    Device("MN8", "out", "o2", "vss", 2)]),
         # MH2 holds o1 up against the whole tail current while en is low
         device_row("penable", "p", 1, 1,
                    [Device("MI2", "enb", "en", "vdd", 1), Device("MH2", "o1", "en", "vdd", 2)]),
@@ -65,7 +70,8 @@ FLOORPLANS = {
 }
 
 ORDERS = {
-    "comp_nin": ["rs_mid", "rs", "st", "bp", "bn", "vss", "vdd", "en", "enb", "out", "d1", "tail", "o2", "o1"],
+    "comp_nin": ["rs_mid", "rs", "st", "bp", "bn", "vss", "vdd", "en", "enb", "out", "d1", "tail", "o2", "o1",
+                 "c"],
     "comp_pin": ["rs_mid", "rs", "st", "bp", "bn", "vss", "vdd", "en", "enb", "out", "o3", "d1", "tail", "o1",
                  "o2"],
 }

@@ -22,13 +22,15 @@ LEAKAGE_VDD = 1.5
 
 PAIRS = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
 # PMOS pairs at a 20 uA tail; t: n-well on the source
-PAIRS += ("p40_20", "p80_20", "p40t_20")
+PAIRS += ("p40_20", "p80_20", "p40t_20", "p80t_20", "p80_15", "p80t_15")
 
 # pair and tail of each comparator as drawn, both tails L = 2 um
 DRAWN = {"comp_nin": ("n20_10", "tn20l2_10"), "comp_pin": ("p40_10", "tp88l2_10")}
 
 TAILS = tuple(f"t{flavour}{width}_{tail}" for flavour in "np" for width in (2, 5, 10, 20, 40) for tail in (5, 10))
-TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20",)
+TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20", "tp132l2_15")
+# L = 2 um PMOS tails of the comp_pin options, by tail current
+PMOS_L2_TAILS = {"20": "tp176l2_20", "15": "tp132l2_15"}
 LEVELS_MV = tuple(range(50, 351, 25))
 PLAIN = tuple(f"{flavour}_l{length}_{vds}" for flavour in "np" for length in ("0p35", "0p5", "1")
               for vds in ("0v8", "0v4"))
@@ -322,8 +324,8 @@ def drawn_report(results, vdd=HEADROOM_VDD):
 def pairings():
     for pair in PAIRS:
         current = pair.split("_")[1]
-        if current == "20":
-            yield pair, "tp176l2_20"
+        if current in PMOS_L2_TAILS:
+            yield pair, PMOS_L2_TAILS[current]
             continue
         for width in (10, 20, 40):
             yield pair, f"t{pair[0]}{width}_{current}"
