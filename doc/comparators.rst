@@ -8,7 +8,8 @@ Their schematics in ``cells/`` hold device lines written out finger by finger fr
 assembler.
 
 **Status: not signed off.** Both cells are DRC and LVS clean and extracted. ``comp_nin``
-meets its delay, recovery and reset rows on the extracted cell at every corner; ``comp_pin``
+meets its delay, recovery and reset rows on the extracted cell at every corner, and misses
+its common-mode row, at 0.75 vdd outside its window, by 0.01 ns; ``comp_pin``
 misses its delay and recovery rows, and at fs, 125 C and 1.35 V it rests in the decided state
 at the low end of its window. Both cells stay in ``signoff/pending`` and out of the
 oscillator configurations until ``comp_pin`` is done, so the loop bench still loads the OTAs
