@@ -137,13 +137,15 @@ comparator configuration added five more. Both cells stay in ``signoff/pending``
        leakage but missed the delay row (5.1 ns).
      - ``comp_recovery_nin`` and ``comp_delay_nin`` at fs_hot and ff_hot.
    * - No row held the comparators' return: ``comp_pin`` brings ``out`` back 18 to 21 ns
-       after its node turns, while the other comparator decides about 10 ns later.
+       after its node turns (the extracted run of the comparator notes), while the other
+       comparator decides about 10 ns later.
      - High
      - None yet for ``comp_pin`` (MP7 carries 6/22 of the tail).
      - ``comp_recovery_nin`` and ``comp_recovery_pin``.
    * - The comparator configuration had no 125 C corner on fs or sf. ``comp_pin`` at fs, 125 C,
        1.35 V and 0.299 vdd rests in the decided state, on the schematic too: its pair's drains
-       sit within 80 mV of its tail, against the NMOS mirror's Vgs.
+       sit within 80 mV of its tail, against the NMOS mirror's Vgs (an operating point of the
+       schematic).
      - High
      - Open. A PMOS pair with its n-well on its source, which the delay share wants, makes it
        worse (comparator notes).

@@ -28,7 +28,6 @@ def ramp_delay(gm, capacitance, swing, slope, current):
     return steered + (swing - reached) * capacitance / current
 
 
-
 def two_stage_delay(gm, capacitance, swing, slope, current, gm2, capacitance2, swing2, step=1e-12):
     """Time for the second stage's output to move by swing2 after a ramp crosses the threshold.
 
