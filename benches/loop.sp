@@ -1,8 +1,9 @@
 Integrator loop phase margin of ota_pin and ota_nin by a two-injection probe
 
 * Each integrator is closed as in vaf_osc: Rint from the timing node to the inverting input,
-* Cint from the output back to it, and the comparator's input pair on the output. Cint alone
-* gives no DC operating point, so a servo of far below 1 Hz moves the source behind Rint
+* Cint from the output back to it, and the drawn comparator on the output, its timing-node
+* input held at the threshold so that its pair sits balanced. Cint alone gives no DC
+* operating point, so a servo of far below 1 Hz moves the source behind Rint
 * until the OTA output sits at the threshold under test. Each side is probed at both ends of
 * its threshold window, at the reference that belongs to that end.
 
@@ -10,7 +11,6 @@ Integrator loop phase margin of ota_pin and ota_nin by a two-injection probe
 .param alpha_low=0.236 alpha_high=0.264
 .param window_a_low=0.519 window_a_high=0.701
 .param window_b_low=0.299 window_b_high=0.481
-.param comparator_tail=5u
 .param servo_gm=1n servo_c=1m servo_r=1e15 servo_span=0.1
 
 Vdd vdd 0 {vdd}
@@ -35,21 +35,6 @@ XR9 r8 r9 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 XR10 r9 src 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 .ends integrator_network
 
-* comparator inputs, the NMOS pair of side a and the PMOS pair of side b, with wiring
-.subckt comparator_load_n in ref vdd
-XA vdd in tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35
-XB vdd ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35
-Itail tail 0 {comparator_tail}
-Cwire in 0 20f
-.ends comparator_load_n
-
-.subckt comparator_load_p in ref vdd
-XA 0 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
-XB 0 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
-Itail vdd tail {comparator_tail}
-Cwire in 0 20f
-.ends comparator_load_p
-
 * servo: v(src) = v(ref) plus the integral of servo_gm*(v(out) - target)/servo_c
 * The correction is limited to +/-servo_span, because an unlimited servo lets the operating
 * point settle on a nonphysical branch with the input pair's gate hundreds of volts away.
@@ -69,7 +54,7 @@ Xota_al ref_al inm_al out_al vdd 0 en ota_pin
 Vinj_al fb_al out_al dc 0 ac 0
 Iinj_al 0 fb_al dc 0 ac 0
 Xnet_al fb_al inm_al src_al integrator_network
-Xload_al fb_al target_al vdd comparator_load_n
+Xcomp_al fb_al target_al cout_al vdd 0 en comp_nin
 Xservo_al out_al target_al ref_al src_al servo
 
 * side a, high end
@@ -79,7 +64,7 @@ Xota_ah ref_ah inm_ah out_ah vdd 0 en ota_pin
 Vinj_ah fb_ah out_ah dc 0 ac 0
 Iinj_ah 0 fb_ah dc 0 ac 0
 Xnet_ah fb_ah inm_ah src_ah integrator_network
-Xload_ah fb_ah target_ah vdd comparator_load_n
+Xcomp_ah fb_ah target_ah cout_ah vdd 0 en comp_nin
 Xservo_ah out_ah target_ah ref_ah src_ah servo
 
 * side b, low end
@@ -89,7 +74,7 @@ Xota_bl ref_bl inm_bl out_bl vdd 0 en ota_nin
 Vinj_bl fb_bl out_bl dc 0 ac 0
 Iinj_bl 0 fb_bl dc 0 ac 0
 Xnet_bl fb_bl inm_bl src_bl integrator_network
-Xload_bl fb_bl target_bl vdd comparator_load_p
+Xcomp_bl fb_bl target_bl cout_bl vdd 0 en comp_pin
 Xservo_bl out_bl target_bl ref_bl src_bl servo
 
 * side b, high end
@@ -99,7 +84,7 @@ Xota_bh ref_bh inm_bh out_bh vdd 0 en ota_nin
 Vinj_bh fb_bh out_bh dc 0 ac 0
 Iinj_bh 0 fb_bh dc 0 ac 0
 Xnet_bh fb_bh inm_bh src_bh integrator_network
-Xload_bh fb_bh target_bh vdd comparator_load_p
+Xcomp_bh fb_bh target_bh cout_bh vdd 0 en comp_pin
 Xservo_bh out_bh target_bh ref_bh src_bh servo
 
 .control

@@ -106,12 +106,11 @@ XMP6_2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1
 XMP6_3 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMPR_0 c o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMPR_1 c o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_psecond_7 vdd vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_7 vdd vdd vss vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMF_0 vss c o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMF_1 vss c o1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_psecond_10 o1 vdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_9 o1 vdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP8_0 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_psecond_12 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_psecond_11 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.17 as=0.17 pd=1.34 ps=1.34
 
 * enable and inverter
 XD_nlogic_0 enb vss enb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.0714 as=0.0714 pd=0.76 ps=0.76

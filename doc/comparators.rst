@@ -7,14 +7,14 @@ Their schematics in ``cells/`` hold device lines written out finger by finger fr
 ``lugworm/blocks/comparator.py``, and both are laid out whole from the primitives by the block
 assembler.
 
-**Status: not signed off.** Both cells are DRC and LVS clean and extracted. ``comp_nin``
-meets its delay, recovery and reset rows on the extracted cell at every corner, and misses
-its common-mode row, at 0.75 vdd outside its window, by 0.01 ns; ``comp_pin``
-misses its delay and recovery rows, and at fs, 125 C and 1.35 V it rests in the decided state
-at the low end of its window. Both cells stay in ``signoff/pending`` and out of the
-oscillator configurations until ``comp_pin`` is done, so the loop bench still loads the OTAs
-with the stand-in pairs. Their rows live in the working configuration
-``signoff/comparators.toml``, which is not a CI configuration and ends SIGNOFF FAIL.
+**Status: not signed off.** Both cells are DRC and LVS clean and extracted, and both load
+the OTAs in the loop bench of the oscillator configurations. Their own rows live in the
+working configuration ``signoff/comparators.toml`` (not a CI configuration; it ends SIGNOFF
+FAIL), and both stay in ``signoff/pending``. ``comp_nin`` meets its delay, reset and supply
+rows at every corner there, but misses its recovery row at ff and fs, 125 C, with the
+resistors high, and its common-mode row at 0.75 vdd, outside its window. ``comp_pin`` misses
+its delay and recovery rows, and at fs, 125 C and 1.35 V it rests in the decided state at
+the low end of its window.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -48,12 +48,18 @@ input pairs).
 has to fall about 0.6 V to the second stage's trip after the crossing. MPR and MNR copy MP6
 and MN7 at half the current per MP6 finger, so their output ``c`` falls as soon as MP6
 would carry less than half of MN7's current, and the follower MF then sinks the pair's
-current from ``o1``. ``o1`` rests where MP6 carries half of MN7's current: 52 mV above the
+current from ``o1``. ``o1`` rests where MP6 carries half of MN7's current: 58 mV above the
 mirror's level on the schematic at tt and 1.5 V (``tests/test_comparator.py``). At sf,
--40 C and 1.35 V, MF's gate reaches ``vss`` first and ``o1`` rests 0.12 V above the mirror's
-level (the extracted cell in a scratch deck). Where MP6 leaks more than half of MN7's
-current (fs and ff at 125 C), ``c`` stays high and ``o1`` rises to ``vdd`` as without the
-clamp; MN7 is sized to hold ``o2`` down against MP6's leakage there.
+-40 C and 1.35 V, MF's gate reaches ``vss`` first and ``o1`` rests higher (0.12 V above the
+mirror's level with MF at two fingers, the extracted cell in a scratch deck). At ff and fs,
+125 C, MP6 and MPR leak; with the resistors low the bias is strong enough that ``c`` stays
+high and ``o1`` rises to ``vdd`` as without the clamp, and MN7 is sized to hold ``o2`` down
+against MP6's leakage there. With the resistors high the clamp stays on, but MPR works at
+0.29 V of Vsd (two MF fingers, schematic, ff, 1.65 V) or 0.40 V (one finger, extracted)
+against more than 1 V on MP6 and carries less per finger, so MP6 rests near
+MN7's current and ``o2`` near the inverter's trip: ``out`` comes back slowly. MF has one
+finger, so that ``c`` sits lower and MPR sees more of MP6's Vsd; that took the extracted
+recovery there from 16.5 to 13.05 ns, still over its row.
 
 .. list-table:: ``comp_nin``
    :header-rows: 1
@@ -77,7 +83,7 @@ clamp; MN7 is sized to hold ``o2`` down against MP6's leakage there.
      - pfet 4/0.35, nfet 16/2
      - second stage
    * - MPR, MNR, MF
-     - pfet 2/0.35, nfet 4/2, pfet 2/0.35
+     - pfet 2/0.35, nfet 4/2, pfet 1/0.35
      - ``o1`` clamp
    * - MP8, MN8
      - pfet 1/0.35, nfet 0.84/0.35
@@ -150,8 +156,9 @@ Results
 -------
 
 From ``signoff run signoff/comparators.toml`` (extracted, capacitance only) and
-``signoff sim signoff/comparators.toml comp --schematic``, at tt, ss_cold, ff_hot, fs_cold,
-sf_cold, fs_hot and sf_hot and 1.35, 1.5 and 1.65 V.
+``signoff sim signoff/comparators.toml comp --schematic --at vdd=1.35,1.5,1.65``, at tt,
+ss_cold, ff_hot, fs_cold, sf_cold, fs_hot, sf_hot, ff_hot_rc_high and fs_hot_rc_high and
+1.35, 1.5 and 1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -163,19 +170,21 @@ sf_cold, fs_hot and sf_hot and 1.35, 1.5 and 1.65 V.
      - Status
    * - ``comp_delay_nin``
      - 4.6 ns
-     - 2.51 ns (sf_hot, 1.35 V)
-     - 4.45 ns (sf_cold, 1.35 V)
+     - 2.51 ns (fs_hot, 1.35 V)
+     - 4.48 ns (fs_hot_rc_high and sf_cold, 1.35 V)
      - met
    * - ``comp_delay_pin``
      - 3.6 ns
-     - 4.04 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot, 1.35 V, 0.299 vdd
-     - 7.58 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot, 1.35 V, 0.299 vdd
+     - 4.04 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot and
+       fs_hot_rc_high, 1.35 V, 0.299 vdd
+     - 7.58 ns (ss_cold, 1.35 V); decided before the crossing at fs_hot and fs_hot_rc_high,
+       1.35 V, 0.299 vdd
      - missed
    * - ``comp_recovery_nin``
      - 10 ns
-     - 3.30 ns (fs_hot, 1.65 V)
-     - 9.52 ns (ff_hot, 1.65 V)
-     - met
+     - 4.76 ns (fs_hot_rc_high, 1.65 V)
+     - 13.05 ns (ff_hot_rc_high, 1.65 V); 12.0 ns at fs_hot_rc_high; 9.52 ns at ff_hot
+     - missed
    * - ``comp_recovery_pin``
      - 10 ns
      - 9.29 ns (sf_cold, 1.35 V)
@@ -188,26 +197,33 @@ sf_cold, fs_hot and sf_hot and 1.35, 1.5 and 1.65 V.
      - met
    * - ``comp_supply_current``
      - 50 uA
-     - 42.9 uA (tt)
-     - 49.9 uA (tt): ``comp_nin`` 32.3, ``comp_pin`` 17.6
+     - 42.7 uA (tt)
+     - 49.5 uA (tt): ``comp_nin`` 32.0, ``comp_pin`` 17.6
      - met
+
+The loop bench (``benches/loop.sp``) loads each OTA with the extracted comparator of its
+side, the timing-node input held at the threshold. The least phase margin is 59.44 deg in
+``signoff run signoff/vaf_osc.toml`` (ff_hot, 1.65 V), 58.34 deg over the whole matrix of
+``signoff run signoff/vaf_osc_full.toml --only spec`` (ff_rc_low, 27 C, 1.65 V) and 61.01 deg
+at the crossings (``signoff run signoff/vaf_osc_crossings.toml --only spec``), against 58.58,
+57.41 and 60.16 deg with the stand-in pairs. Side b carries the ``comp_pin`` drawn now.
 
 The delay limits are the comparator shares of the drawn pairs from the headroom command (see
 the sizing notes). They assume a 10 uA tail; the cells' own tails carry 5.4 to 8.2 uA at -40 C
 and 1.35 V over the resistor corners (a scratch operating-point run, not in the repository).
 
-``comp_nin`` leaves 0.7 uA of the current budget. A faster ``comp_pin`` will need more
+``comp_nin`` leaves 0.5 uA of the current budget. A faster ``comp_pin`` will need more
 current than the drawn one, so one of the two must give some back.
 
 Kickback, in the same extracted run, is largest in ``comp_nin`` at the top of its window:
-3.7 fC at sf_hot and 1.65 V; ``comp_pin`` draws at most 2.1 fC (fs_hot, 1.65 V). The
+3.9 fC at sf_hot and 1.65 V; ``comp_pin`` gives at most 2.1 fC back (fs_hot, 1.65 V). The
 ideal-element deck with 8 fC kicked into each timing node at its crossing moves the period by
 -0.141 % and +0.136 % (the ``two_kick`` runs of ``python -m lugworm.sizing.ideal``), against
 3.5 % for q over the charging current.
 
 The hand estimate of ``lugworm.sizing.comparator.two_stage_delay`` (pair gm and tail current
 onto the ``o1`` capacitance until ``o1`` has left its clamp for the second stage's trip, then
-MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.72 ns for the ``comp_nin``
+MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.75 ns for the ``comp_nin``
 schematic at tt and 1.5 V, against 2.26 ns from the bench (``tests/test_comparator.py``); it
 leaves out the inverter and MP6's Miller capacitance.
 
@@ -227,17 +243,20 @@ with all six window parameters set.
      - ``comp_nin``
      - ``comp_pin``
    * - ss_cold
-     - 4.22 to 4.34 ns
+     - 4.13 to 4.23 ns
      - 7.21 to 7.81 ns (worst at 0.55 vdd)
    * - fs_cold
-     - 4.15 to 4.32 ns
+     - 3.98 to 4.19 ns
      - 6.95 to 7.78 ns (worst at 0.25 vdd)
    * - sf_cold
-     - 4.36 to 4.61 ns (worst at 0.75 vdd)
+     - 4.37 to 4.66 ns (worst at 0.75 vdd)
      - 6.75 to 7.35 ns
 
 ``comp_nin`` first fails at sf_cold and 0.75 vdd, 0.05 vdd past the top of its window, by
-0.01 ns; ``comp_pin`` fails everywhere. The far end of each range is kept as a row,
+0.06 ns; ``comp_pin`` fails everywhere. In the same runs the reset check failed at fs_cold
+with the thresholds at 0.48 vdd (``comp_nin``) and 0.52 vdd (``comp_pin``), both outside
+their windows: an ``out`` fell to 0.96 V after ``en`` rose and before its crossing (which
+side was not read). The far end of each range is kept as a row,
 ``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
 Why ``comp_pin`` misses its rows
@@ -249,7 +268,7 @@ ss_cold, in a scratch run), while the pair's current grows only with the ramp. I
 netlists extracted before the clamp (``signoff run signoff/comparators.toml`` on the first
 cells), ``o1`` carried 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of wiring, against
 17.8 fF of devices on ``o1`` of that ``comp_nin`` by the hand sum of ``tests/test_comparator.py``
-(22.1 fF with the clamp's MPR and MF), and ``o2`` and the tail as much again. Moving the tail row of ``comp_nin`` next to the pair changed the delay at
+(21.9 fF with the clamp's MPR and MF), and ``o2`` and the tail as much again. Moving the tail row of ``comp_nin`` next to the pair changed the delay at
 sf_cold by +0.07 ns, so the floorplan alone is not the lever.
 
 ``comp_pin`` has three faults of its own, all in the extracted run of the results:
@@ -295,8 +314,44 @@ in the comp bench's delay instances at ss and sf, -40 C and 1.35 V, and at fs, 1
      - 8.5 ns at fs, 125 C, 1.65 V and the low end
 
 So the PMOS pair needs its n-well on its source to keep the delay share at the top of the
-window, and an NMOS load with little Vgs, or a folded load, at the bottom. Neither is drawn
-yet.
+window, and an NMOS load with little Vgs, or a folded load, at the bottom.
+
+Folded first stages, on the schematic only (a scratch deck with the comp bench's delay
+instance, not in the repository), with ``comp_nin``'s second stage, clamp and inverter behind
+them, the pair at 40/0.35 per device and the tail on PMOS 4/2 units from ``bp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay at -40 C
+     - Fault
+   * - Single-ended fold: ``inp``'s drain into an NMOS sink and an NMOS cascode onto ``o1``,
+       a PMOS source against it; n-well on the tail, 5 uA (share 6.03 ns, sizing notes)
+     - 3.2 to 3.9 ns
+     - at fs and 125 C the pair's tail sits 0.07 V below its gate, so at the low end the fold
+       node (0.40 V) meets the tail and ``out`` falls before the crossing
+   * - The same with the n-well on ``vdd``
+     - 3.6 to 4.4 ns
+     - at fs and ff, 125 C, the clamp's MPR works at 0.13 to 0.18 V of Vsd against MP6's
+       1 V and carries half as much per finger, so ``o1`` rests where MP6 matches MN7:
+       decided before the crossing
+   * - Fully differential fold (PMOS mirror on top, as in ``comp_nin``), 3 uA tail, MF at
+       L = 1 um
+     - 4.3 to 4.6 ns, 3.0 to 3.8 ns at 125 C
+     - decides at every case run, but draws 20.5 uA at tt while waiting, against the 17.7 uA
+       that ``comp_nin`` leaves of the budget
+   * - The same with the pair at 80/0.35 per device on a 5 uA tail (share 6.18 ns with the
+       n-well on ``vdd``, sizing notes), MF back at 1/0.35
+     - 3.3 to 3.5 ns, 1.6 to 2.0 ns at 125 C
+     - draws 25.5 uA at tt while waiting; with MN7 below 8 units it decides early at 125 C
+
+Extraction multiplied the schematic delay of the first drawn cells by 1.7 (``comp_nin``) and
+1.9 (``comp_pin``) at ss_cold and 1.35 V (design review), so none of these would keep within
+its share on the extracted cell with room to spare, and the ones that decide everywhere do not
+fit the current budget. None is drawn. The last would fit only if ``comp_nin`` ran at half
+its tail (5 of its 10 MN5 units: 3.3 ns instead of 2.43 ns at sf_cold, 0.701 vdd and 1.35 V
+on the schematic, a scratch run), which moves ``comp_nin`` close to its own share.
 
 ``comp_nin`` revisions on the way to the drawn cell (scratch extractions, sf_cold and ss_cold
 at 1.35 V, fs_hot at 1.65 V): the clamp at 0.4 of MN7's current with MN7 at 10/2 gave 4.27
@@ -306,9 +361,41 @@ operating point), more than MN7 carried, so ``o2`` rested near 0.9 V and ``out``
 2/0.35 with a stronger MN7 gave 4.8 to 4.9 ns. MN7 at 16/2 with the clamp at half its current
 is the drawn cell.
 
+For the recovery at ff and fs, 125 C with the resistors high (``comp_nin`` with one MF
+finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.65 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay
+     - Recovery, ff and fs
+     - Run
+   * - None (drawn cell)
+     - 4.48 ns
+     - 12.7 and 12.0 ns
+     - scratch deck
+   * - MPR at three fingers (MP6 held at a third of MN7)
+     - 5.03 ns
+     - 9.84 ns worst
+     - ``signoff run signoff/comparators.toml`` on that cell, not kept
+   * - MN8 at one finger (inverter trip up)
+     - 4.93 ns
+     - 9.66 and 9.40 ns
+     - scratch deck
+   * - MP8 at two fingers
+     - 4.78 ns
+     - 9.79 and 9.39 ns
+     - scratch deck
+   * - MP8 at three fingers
+     - 5.01 ns
+     - 8.70 and 8.27 ns
+     - scratch deck
+
+Each trades delay at fs, 125 C and 1.35 V for recovery, and none meets both rows; a larger
+MN7 would need current that the budget does not leave.
+
 Not run
 -------
 
-- The loop bench with the extracted comparator inputs, and the phase-margin rows of the three
-  oscillator configurations with them.
 - Mismatch of the comparators.

@@ -16,7 +16,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - With Cint as its only feedback the integrator in the loop bench has no DC operating point. An offset of 0.5 to 1.5 mV times 60 dB of gain puts the OTA output on a rail with the second stage in triode, the probe then sees a near single-pole loop, and the Cc/10 fault can still read 50 deg.
      - High
      - In the bench only, a sub-hertz servo on the source behind Rint holds the OTA output at its working ``vc``. The bench prints the settled ``vc``, fails when it lies outside the working window, and probes at both ends of the window.
-     - ``tests/test_loop.py``: the probe on a two-pole macromodel of known margin reads within 0.01 deg, also with 5 mV of input offset. The ``comp_cap_tenth`` fault of the oscillator configuration fails the phase-margin row on the extracted OTAs with ``vc`` inside the window (-4.7 to 8.2 deg).
+     - ``tests/test_loop.py``: the probe on a two-pole macromodel of known margin reads within 0.01 deg, also with 5 mV of input offset. The ``comp_cap_tenth`` fault of the oscillator configuration fails the phase-margin row on the extracted OTAs with ``vc`` inside the window (-12.4 to 1.1 deg, with the extracted comparators on the outputs).
    * - Frequency figures are taken before the averaging loop settles (time constant about Rint Cint / 0.27, 1.9 us at tt and 2.9 us at ss and -40 C). An ``.ic`` from the solver cannot hold the final ``vc``, which moves 87 mV when the delay goes from 1.5 to 3.5 ns. Started 20 mV off, the frequency is still 0.9 % off at 2 us, and a short window biases the trim, supply and drift figures by about 0.5 % per ns of delay change.
      - High
      - Every trimmed-frequency deck needs two 1 us windows within 0.03 % or prints a failing figure at its time cap. It prints ``v(vca)`` at the start, because ngspice drops an ``.ic`` on a missing net without a message, and chains its search from the previous end state. Rint Cint is as small as the ripple allows.
@@ -52,7 +52,7 @@ A second set of four cases came later, again found by reading the plan and the s
    * - The phase margin row is meant to cover the supply dependence of the internal bias, but the loop bench holds only the OTAs and the comparator inputs. A current of about (vdd - Vgs)/R rises from 0.95/R at tt and 1.5 V to 1.5/R at ff and 1.65 V with resistors 20 % low, 1.58 times. With gm of the input pair following I and gm of the second stage following sqrt(I), unity gain moves 1.26 times closer to the second pole, and in a two-pole estimate 55 deg at nominal bias becomes 48.7 deg (51.9 deg if the input pair is in moderate inversion, gm following I to the power 0.75).
      - Medium
      - Each OTA carries its own constant-gm reference set by a ``res_high_po`` resistor, so the loop bench holds the bias generator at the same supply, temperature and corner by construction.
-     - The phase-margin row of the oscillator configurations, met on the extracted OTAs at 58.6 deg worst in the short form (``signoff run signoff/vaf_osc.toml``).
+     - The phase-margin row of the oscillator configurations, met on the extracted OTAs, loaded by the extracted comparators, at 59.4 deg worst in the short form (``signoff run signoff/vaf_osc.toml``).
    * - No row runs the lowest-alpha code. The fine trim spans 0.886 to 1.135 of the typical frequency (alpha 0.264 to 0.236), and four ranges 17.4 % apart reach 0.70 to 1.45. RC 30 % high then trims near alpha 0.248 and RC 23 % low near 0.253, but RC 4 to 5 % high reaches 32 MHz at alpha 0.236 to 0.237 in one range or 0.254 to 0.255 in the next, and a trim at 27 C and 1.5 V may keep the first. The peak of ``vosca`` there is 0.629 vdd against 0.669 and 0.685 vdd, 54 and 76 mV lower at 1.35 V, so a comparator whose tail needs 180 mV passes every row at the searched codes, yet has only the plan's 160 mV at the lowest code, where its delay runs away.
      - Medium
      - The crossings force the lowest-alpha code in each range at ss, -40 C and 1.35 V, and fail when the period departs from the solver's value for that code. The crossings run is not built yet.
@@ -84,7 +84,8 @@ The switching-order change (see the changes to the plan) went through a fault hu
 The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
 run through the design review's comparator common-mode case, and six faults turned up on
 the way; the ``o1`` clamp of ``comp_nin``, the recovery rows and the 125 C corners of the
-comparator configuration added five more. Both cells stay in ``signoff/pending``.
+comparator configuration added five more, and the oscillator's crossing corners one more.
+Both cells stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +101,8 @@ comparator configuration added five more. Both cells stay in ``signoff/pending``
        moves less than 0.6 ns over the range, so the tails hold; the cells are slow
        everywhere.
      - High
-     - ``comp_nin``: ``o1`` clamped near the second stage's trip; now 4.15 to 4.61 ns, first
-       failing at sf_cold and 0.75 vdd, outside its window, by 0.01 ns. ``comp_pin``: none yet,
+     - ``comp_nin``: ``o1`` clamped near the second stage's trip; now 3.98 to 4.66 ns, first
+       failing at sf_cold and 0.75 vdd, outside its window, by 0.06 ns. ``comp_pin``: none yet,
        6.75 to 7.81 ns (the same runs, ``signoff sim`` in the comparator notes).
      - ``comp_delay_nin_cm`` and ``comp_delay_pin_cm`` of ``signoff/comparators.toml``.
    * - Extraction roughly doubles the schematic delay: 3.29 to 5.73 ns (``comp_nin``) and
@@ -155,6 +156,27 @@ comparator configuration added five more. Both cells stay in ``signoff/pending``
      - Medium
      - Both now read past their rows (27 ns and more than 20 ns).
      - ``tests/test_benches.py``, the comp bench on an early and a stuck ideal comparator.
+   * - With the comparators in the oscillator configuration, its crossing corners (ff and fs at
+       125 C with the resistors high) brought ``comp_nin`` back 16.5 ns after its node at
+       1.65 V, against its 10 ns recovery row: with the bias weak and MP6 leaking, the clamp's
+       replica error leaves MP6 near MN7's current and ``o2`` near the inverter's trip. The
+       comparator configuration had run 125 C only with the resistors low.
+     - High
+     - MF cut to one finger: 13.05 ns, still missed. MPR at three fingers met the recovery
+       (9.84 ns) but took the delay at fs, 125 C and 1.35 V to 5.03 ns against 4.6; a stronger
+       MP8 or a weaker MN8 moved it the same way (comparator notes). Open.
+     - ``ff_hot_rc_high`` and ``fs_hot_rc_high`` in ``signoff/comparators.toml``,
+       ``comp_recovery_nin`` there.
+   * - In the folded first stages tried for ``comp_pin`` (schematic, comparator notes), the
+       clamp's replica MPR works at 0.13 to 0.18 V of Vsd at fs and ff, 125 C, against 1 V on
+       MP6, and carries half as much per finger, so ``o1`` rests where MP6 matches MN7 and
+       ``out`` falls before the crossing.
+     - High
+     - Not drawn. The fully differential fold, whose ``o1`` rises to ``vdd`` when the clamp lets
+       go as in ``comp_nin``, decides at every case run, with MF at 1/1 (which at sf, -40 C
+       and 1.35 V cannot sink the tail current, so ``o1`` rests at 0.9 V and the delay grows
+       by 0.55 ns) and with MF at one finger of 1/0.35.
+     - ``comp_delay_pin`` at fs_hot and ff_hot in ``signoff/comparators.toml``.
    * - The replica clamp tried in ``comp_pin`` drives its gate node with 0.45 uA. After a
        jump of the inputs, the loop took more than 10 ns to settle and ``out`` fell early.
      - Medium

@@ -127,8 +127,9 @@ Loop bench
 
 ``benches/loop.sp`` closes each integrator as in the oscillator: Rint of 500 kOhm as ten
 ``res_high_po_0p35`` units of l = 49.3 um, Cint of 100 fF as one ``cap_mim_m3_1`` of
-6.92 x 6.92 um, and the comparator input pair on the output (nfet 20/0.35 on side a, pfet
-40/0.35 on side b, 5 uA tail) with 20 fF of wiring. Cint alone gives no DC operating point,
+6.92 x 6.92 um, and the drawn comparator on the output (``comp_nin`` on side a, ``comp_pin``
+on side b, extracted with capacitance only), its timing-node input held at the threshold so
+that its pair sits balanced. Cint alone gives no DC operating point,
 so a servo with an integration time of 10^6 s moves the source behind Rint until the OTA
 output sits at its target. Its correction is limited to +/-0.1 V, because an unlimited servo
 let ngspice settle on a branch with the input gate hundreds of volts away.
@@ -276,18 +277,21 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
      - pass, 42 devices
      - pass, 42 devices
    * - Loop phase margin, extracted, least at tt, ss_cold and ff_hot, 1.35 to 1.65 V
-     - 58.58 deg over both sides (ff_hot, 1.65 V)
+     - 59.44 deg over both sides (ff_hot, 1.65 V)
      -
 
 Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process
 corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V, 180 values) the least extracted phase margin
-is 57.41 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
-(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 60.16 deg, at tt.
+is 58.34 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
+(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 61.01 deg, at tt.
+These runs load the OTAs with the extracted comparators. With the stand-in pairs they had
+given 58.58, 57.41 and 60.16 deg.
 
-Extraction costs about 6.6 deg of margin: over the whole matrix the least is 64.0 deg on the
-schematic and 57.41 deg extracted. The ``comp_cap_tenth`` fault cuts both Miller capacitors in
+Extraction costs about 6.6 deg of margin: over the whole matrix the least was 64.0 deg on the
+schematic and 57.41 deg extracted, both with the stand-in pairs. The ``comp_cap_tenth`` fault cuts both Miller capacitors in
 the schematics and the layouts; in the faults check of ``signoff run signoff/vaf_osc.toml`` the
-extracted phase margin then reads -4.7 to 8.2 deg, with every output held inside its window.
+extracted phase margin then reads -12.4 to 1.1 deg with the extracted comparators (-4.7 to
+8.2 deg with the stand-ins), with every output held inside its window.
 
 The structure check does not see RS and RZ as matched groups, because their halves are
 chained through a block net, so their dummies and rings are not held by it.

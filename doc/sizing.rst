@@ -330,6 +330,45 @@ The same at 15 uA on PMOS 132/2:
      - 6.13 ns (sf)
      - 5.13 ns
 
+At a lower tail current the same pair keeps more of the budget, on PMOS 60/2 at 5 uA and
+88/2 at 10 uA, with the n-well on the source unless named:
+
+.. list-table:: ``comp_pin`` options at 5 and 10 uA, same conditions
+   :header-rows: 1
+
+   * - Pair (per device), tail current
+     - Tail margin at 0.709 V
+     - Largest delay
+     - Comparator share
+   * - PMOS 40/0.35, 5 uA, n-well on ``vdd``
+     - +42 mV (sf)
+     - 6.10 ns (sf)
+     - 5.10 ns
+   * - PMOS 80/0.35, 5 uA, n-well on ``vdd``
+     - +67 mV (sf)
+     - 7.18 ns (sf)
+     - 6.18 ns
+   * - PMOS 80/0.35, 5 uA
+     - +104 mV (sf)
+     - 8.11 ns (sf)
+     - 7.11 ns
+   * - PMOS 20/0.35, 5 uA
+     - +42 mV (sf)
+     - 5.83 ns (sf)
+     - 4.83 ns
+   * - PMOS 40/0.35, 5 uA
+     - +74 mV (sf)
+     - 7.03 ns (sf)
+     - 6.03 ns
+   * - PMOS 20/0.35, 10 uA
+     - +2 mV (sf)
+     - 4.30 ns (sf)
+     - 3.30 ns
+   * - PMOS 40/0.35, 10 uA
+     - +37 mV (sf)
+     - 5.62 ns (sf)
+     - 4.62 ns
+
 These hold the top of the window only. An n-well on the source lowers the pair's Vsg at the
 bottom of the window as well, where at fs and 125 C the pair's drains then meet the NMOS
 mirror's Vgs (see the comparator notes).

@@ -96,7 +96,7 @@ O1_FF = {
     "MP6 gate, 4/0.35, two thirds of Cox": 2 / 3 * 4 * 0.35 * 8.3,
     "MH2 drain, 2/1": 0.8 * (2 * 0.34 * 0.77 + 2 * 1.34 * 0.092),
     "MPR gate, 2/0.35, two thirds of Cox": 2 / 3 * 2 * 0.35 * 8.3,
-    "MF sources, 2 regions of 1 um": 0.8 * (2 * 0.17 * 0.77 + 2 * 1.34 * 0.092),
+    "MF source, 1 region of 1 um": 0.8 * (0.17 * 0.77 + 1.34 * 0.092),
 }
 
 

@@ -12,6 +12,7 @@ from lugworm import ota
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/loop.sp"
 MACROMODEL = ROOT / "tests/cases/loop/two_pole.spice"
+COMPARATORS = ROOT / "tests/cases/loop/comparators.spice"
 TYPICAL = ota.Corner("tt", 27, 1.5)
 LOOPS = ("al", "ah", "bl", "bh")
 RINT = 500e3
@@ -74,7 +75,7 @@ def expected_margin(**params):
 
 def run(folder, bench=None, **params):
     folder = Path(folder)
-    cells = [macromodel(folder, **params)]
+    cells = [macromodel(folder, **params), COMPARATORS]
     figures = ota.simulate(bench or ideal_bench(), TYPICAL, folder / "run", cells)
     for name in ("pm_deg", "vc_mv", "window_ok", "offset_mv"):
         assert len(figures[name]) == len(LOOPS), name

@@ -23,7 +23,7 @@ def parts_nin():
         # to outrun MP6's leakage at fs, 125 C and 1.65 V, where the clamp lets go of o1.
         device_row("psecond", "p", 1, 0.35,
                    [Device("MP6", "o2", "o1", "vdd", 4), Device("MPR", "c", "o1", "vdd", 2),
-                    Device("MF", "vss", "c", "o1", 2), Device("MP8", "out", "o2", "vdd", 1)]),
+                    Device("MF", "vss", "c", "o1", 1), Device("MP8", "out", "o2", "vdd", 1)]),
         device_row("nlogic", "n", 0.42, 0.35,
                    [Device("MI1", "enb", "en", "vss", 1), Device("MH1", "o2", "enb", "vss", 1),
                     Device("MN8", "out", "o2", "vss", 2)]),

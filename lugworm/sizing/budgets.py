@@ -20,17 +20,18 @@ LEAKAGE_CORNERS = (("tt", 27), ("tt", 125), ("ff", 125), ("sf", 125), ("fs", 125
 HEADROOM_VDD = 1.35
 LEAKAGE_VDD = 1.5
 
-PAIRS = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
-# PMOS pairs at a 20 uA tail; t: n-well on the source
-PAIRS += ("p40_20", "p80_20", "p40t_20", "p80t_20", "p80_15", "p80t_15")
+GRID = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
+PAIRS = GRID
+# PMOS pairs on L = 2 um tails; t: n-well on the source, v: on vdd as the plain grid pairs
+PAIRS += ("p40_20", "p80_20", "p40t_20", "p80t_20", "p80_15", "p80t_15", "p20t_5", "p40t_5", "p20t_10", "p40t_10", "p80t_5", "p80_5", "p40v_5")
 
 # pair and tail of each comparator as drawn, both tails L = 2 um
 DRAWN = {"comp_nin": ("n20_10", "tn20l2_10"), "comp_pin": ("p40_10", "tp88l2_10")}
 
 TAILS = tuple(f"t{flavour}{width}_{tail}" for flavour in "np" for width in (2, 5, 10, 20, 40) for tail in (5, 10))
-TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20", "tp132l2_15")
+TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20", "tp132l2_15", "tp60l2_5", "tp88l2_5")
 # L = 2 um PMOS tails of the comp_pin options, by tail current
-PMOS_L2_TAILS = {"20": "tp176l2_20", "15": "tp132l2_15"}
+PMOS_L2_TAILS = {"20": "tp176l2_20", "15": "tp132l2_15", "5": "tp60l2_5", "10": "tp88l2_10"}
 LEVELS_MV = tuple(range(50, 351, 25))
 PLAIN = tuple(f"{flavour}_l{length}_{vds}" for flavour in "np" for length in ("0p35", "0p5", "1")
               for vds in ("0v8", "0v4"))
@@ -324,7 +325,7 @@ def drawn_report(results, vdd=HEADROOM_VDD):
 def pairings():
     for pair in PAIRS:
         current = pair.split("_")[1]
-        if current in PMOS_L2_TAILS:
+        if pair[0] == "p" and pair not in GRID:
             yield pair, PMOS_L2_TAILS[current]
             continue
         for width in (10, 20, 40):

@@ -40,7 +40,7 @@ These tools are not installed by `make` and must be on PATH. The kit must be at 
 
 A configuration is signed off only by a run whose last line is `SIGNOFF PASS`. A run that ends in `SIGNOFF OPEN` also exits 0, because everything that failed is listed in `signoff/pending`, the list of what is still open. CI prints that list at the end of every run.
 
-`signoff/comparators.toml` is a working configuration for the two comparators, not a CI configuration. It ends in `SIGNOFF FAIL` while `comp_pin` misses its rows, and both cells stay in `signoff/pending` until it is done (see the comparator notes).
+`signoff/comparators.toml` is a working configuration for the two comparators, not a CI configuration. It ends in `SIGNOFF FAIL` while they miss rows of their own, and both cells stay in `signoff/pending` until they meet them (see the comparator notes). The oscillator configurations already load the OTAs with both drawn comparators.
 
 CI also prints `tests/misses.txt`, which lists failing test cases of our own by pytest node ID, each with its reason. These cases stay in and run as strict xfail, so they do not fail CI, but a listed case that starts to pass does, and so does a row naming a test that no longer exists.
 
