@@ -254,9 +254,9 @@ with all six window parameters set.
 
 ``comp_nin`` first fails at sf_cold and 0.75 vdd, 0.05 vdd past the top of its window, by
 0.06 ns; ``comp_pin`` fails everywhere. In the same runs the reset check failed at fs_cold
-with the thresholds at 0.48 vdd (``comp_nin``) and 0.52 vdd (``comp_pin``), both outside
-their windows: an ``out`` fell to 0.96 V after ``en`` rose and before its crossing (which
-side was not read). The far end of each range is kept as a row,
+with the threshold of ``comp_nin`` at 0.48 vdd, below its window: after ``en`` rose and before its crossing, with
+its node at 0 V, ``out`` dipped to 0.96 V, under the check's 0.9 vdd but above vdd/2 (the
+same run repeated alone). The far end of each range is kept as a row,
 ``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
 Why ``comp_pin`` misses its rows
@@ -401,7 +401,38 @@ from 4.48 to 4.69 ns. Putting MP6 at the far end of the ``psecond`` row cut that
 only to 7.2 fF, and reordering the rows moved the wiring of ``o2`` by less than 4 fF (Magic
 extractions of scratch layouts).
 
-Not run
--------
+Mismatch
+--------
 
-- Mismatch of the comparators.
+``signoff sim signoff/comparators.toml comp --corner tt --samples 30`` (extracted, tt, 1.5 V,
+30 samples with fixed seeds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Over 30 samples
+     - Sigma
+   * - ``delay_nin_ns``
+     - 3.60 to 3.65 ns
+     - 2.92 to 4.72 ns
+     - 0.30 ns
+   * - ``delay_pin_ns``
+     - 5.43 to 5.54 ns
+     - 4.80 to 6.58 ns
+     - 0.35 ns
+   * - ``recover_nin_ns``
+     - 6.34 ns
+     - 5.11 to 7.77 ns
+     - 0.76 ns
+   * - ``idd_ua``
+     - 49.5 uA
+     - 44.8 to 55.6 uA
+     - 2.25 uA
+
+The spread is the comparator's input offset over the ramp's slope (0.30 ns is about 9 mV).
+One sample of ``comp_nin`` passes its 4.6 ns row at tt, and the supply current of both
+cells passes 50 uA in some samples, so these rows, which hold the nominal cells only, do not
+hold under mismatch. No row runs samples yet, and the worst corners were not run with
+mismatch.

@@ -167,6 +167,14 @@ Both cells stay in ``signoff/pending``.
        MP8 or a weaker MN8 moved it the same way (comparator notes). Open.
      - ``ff_hot_rc_high`` and ``fs_hot_rc_high`` in ``signoff/comparators.toml``,
        ``comp_recovery_nin`` there.
+   * - Mismatch moves the comparator delay by its input offset over the ramp's slope: over 30
+       samples at tt and 1.5 V (extracted) ``comp_nin`` takes 2.92 to 4.72 ns (sigma 0.30 ns)
+       against 3.6 ns nominal, and the two cells draw 44.8 to 55.6 uA against 49.5 uA. The
+       delay and supply rows hold the nominal cells only.
+     - High
+     - Open: no row runs samples yet, and the worst corners were not run with mismatch.
+     - ``signoff sim signoff/comparators.toml comp --corner tt --samples 30`` (comparator
+       notes, mismatch).
    * - In the folded first stages tried for ``comp_pin`` (schematic, comparator notes), the
        clamp's replica MPR works at 0.13 to 0.18 V of Vsd at fs and ff, 125 C, against 1 V on
        MP6, and carries half as much per finger, so ``o1`` rests where MP6 matches MN7 and
