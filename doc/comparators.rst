@@ -253,10 +253,10 @@ with all six window parameters set.
      - 6.75 to 7.35 ns
 
 ``comp_nin`` first fails at sf_cold and 0.75 vdd, 0.05 vdd past the top of its window, by
-0.06 ns; ``comp_pin`` fails everywhere. In the same runs the reset check failed at fs_cold
-with the threshold of ``comp_nin`` at 0.48 vdd, below its window: after ``en`` rose and before its crossing, with
-its node at 0 V, ``out`` dipped to 0.96 V, under the check's 0.9 vdd but above vdd/2 (the
-same run repeated alone). The far end of each range is kept as a row,
+0.06 ns; ``comp_pin`` fails everywhere. In the same runs the reset check failed at fs_cold with
+the threshold of ``comp_nin`` at 0.48 vdd, below its window: after ``en`` rose and before its
+crossing, with its node at 0 V, ``out`` dipped to 0.96 V, under the check's 0.9 vdd but above
+vdd/2 (the same run repeated alone). The far end of each range is kept as a row,
 ``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
 Why ``comp_pin`` misses its rows
