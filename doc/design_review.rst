@@ -84,8 +84,9 @@ The switching-order change (see the changes to the plan) went through a fault hu
 The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
 run through the design review's comparator common-mode case, and six faults turned up on
 the way; the ``o1`` clamp of ``comp_nin``, the recovery rows and the 125 C corners of the
-comparator configuration added five more, and the oscillator's crossing corners one more.
-Both cells stay in ``signoff/pending``.
+comparator configuration added five more, and the oscillator's crossing corners, the first
+mismatch run and the folded ``comp_pin`` options three more. Both cells stay in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
