@@ -392,12 +392,12 @@ finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.
      - 8.70 and 8.27 ns
      - scratch deck
 
-Each trades delay at fs, 125 C and 1.35 V for recovery, and none meets both rows; a larger
-MN7 would need current that the budget does not leave. The extracted cell couples ``o2`` to ``c`` with 9.0 fF of
-wiring, which works as positive feedback on both edges: with that capacitance moved to ground
-in a copy of the extracted netlist (scratch deck), the recovery fell from 12.7 to 10.7 ns
-(ff) and from 12.0 to 10.7 ns (fs), and the delay at sf, -40 C, 1.35 V and 0.701 vdd rose
-from 4.48 to 4.69 ns. Putting MP6 at the far end of the ``psecond`` row cut that coupling
+Each trades delay at fs, 125 C and 1.35 V for recovery, and none meets both rows; a larger MN7
+would need current that the budget does not leave. The extracted cell couples ``o2`` to ``c``
+with 9.0 fF of wiring, which works as positive feedback on both edges: with that capacitance
+moved to ground in a copy of the extracted netlist (scratch deck), the recovery fell from 12.7
+to 10.7 ns (ff) and from 12.0 to 10.7 ns (fs), and the delay at sf, -40 C, 1.35 V and 0.701 vdd
+rose from 4.48 to 4.69 ns. Putting MP6 at the far end of the ``psecond`` row cut that coupling
 only to 7.2 fF, and reordering the rows moved the wiring of ``o2`` by less than 4 fF (Magic
 extractions of scratch layouts).
 

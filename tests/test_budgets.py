@@ -144,7 +144,7 @@ def test_every_pairing_is_in_the_deck():
     loops = [line.split()[2:] for line in lines if line.startswith("foreach tag")]
     pairings = list(budgets.pairings())
     assert ("p40t_20", "tp176l2_20") in pairings and ("p80t_15", "tp132l2_15") in pairings
-    assert ("p40t_5", "tp60l2_5") in pairings and ("p40v_5", "tp60l2_5") in pairings
+    assert ("p40t_5", "tp60l2_5") in pairings and ("p40_5", "tp60l2_5") in pairings and ("p40_5", "tp40_5") in pairings
     for pair, tail in pairings:
         assert pair[0] == tail[1]
         assert any(pair in loop for loop in loops)

@@ -75,7 +75,6 @@ Xp20t_10 dp gp hp20t_10 vdd phalf_tied w=20 current=5u
 Xp40t_10 dp gp hp40t_10 vdd phalf_tied w=40 current=5u
 Xp80t_5 dp gp hp80t_5 vdd phalf_tied w=80 current=2.5u
 Xp80_5 dp gp hp80_5 vdd phalf w=80 current=2.5u
-Xp40v_5 dp gp hp40v_5 vdd phalf w=40 current=2.5u
 
 * tail drains, swept from their own rail; L = 1 unless the tag gives it
 Vdrop drop 0 0.4
@@ -130,8 +129,6 @@ Xtp132l2_15 otp132l2_15 vdd ptail w=132 length=2 current=15u
 Vtp132l2_15 otp132l2_15 pdrop 0
 Xtp60l2_5 otp60l2_5 vdd ptail w=60 length=2 current=5u
 Vtp60l2_5 otp60l2_5 pdrop 0
-Xtp88l2_5 otp88l2_5 vdd ptail w=88 length=2 current=5u
-Vtp88l2_5 otp88l2_5 pdrop 0
 
 .control
 set num_threads = 1
@@ -156,7 +153,7 @@ foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_
   let vdsat = @m.x{$tag}.xo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   echo "vdsat_{$tag} = $&vdsat"
 end
-foreach tag tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20 tp132l2_15 tp60l2_5 tp88l2_5
+foreach tag tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20 tp132l2_15 tp60l2_5
   let vdsat = abs(@m.x{$tag}.xo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "vdsat_{$tag} = $&vdsat"
 end
@@ -165,7 +162,7 @@ end
 * values at 0.4 and 0.6 V. The output conductance alone takes 5 % off over 0.2 V, so a
 * plain 95 % point would mark the slope rather than the knee.
 dc Vdrop 0 0.6 1m
-foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10 tn20l2_10 tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20 tp132l2_15 tp60l2_5 tp88l2_5
+foreach tag tn2_5 tn2_10 tn5_5 tn5_10 tn10_5 tn10_10 tn20_5 tn20_10 tn40_5 tn40_10 tn20l2_10 tp2_5 tp2_10 tp5_5 tp5_10 tp10_5 tp10_10 tp20_5 tp20_10 tp40_5 tp40_10 tp88l2_10 tp176l2_20 tp132l2_15 tp60l2_5
   let current = i(v{$tag})
   let slope = (current[600] - current[400])/0.2
   let ratio = current/(current[600] + slope*(v(drop) - 0.6))
@@ -174,7 +171,7 @@ end
 
 * pair headroom and Vgs at both thresholds, and the rail that leaves a given headroom
 dc Vrail -0.3 1.3 1m
-foreach tag n4_5 n4_10 n20_5 n20_10 n40_5 n40_10 p4_5 p4_10 p20_5 p20_10 p40_5 p40_10 p40_20 p80_20 p40t_20 p80t_20 p80_15 p80t_15 p20t_5 p40t_5 p20t_10 p40t_10 p80t_5 p80_5 p40v_5
+foreach tag n4_5 n4_10 n20_5 n20_10 n40_5 n40_10 p4_5 p4_10 p20_5 p20_10 p40_5 p40_10 p40_20 p80_20 p40t_20 p80t_20 p80_15 p80t_15 p20t_5 p40t_5 p20t_10 p40t_10 p80t_5 p80_5
   meas dc tail_{$tag}_edge find v(h{$tag}) at=$edge
   meas dc tail_{$tag}_low find v(h{$tag}) at=$low
   let vgs = $edge - tail_{$tag}_edge

@@ -22,14 +22,17 @@ LEAKAGE_VDD = 1.5
 
 GRID = tuple(f"{flavour}{width}_{tail}" for flavour in "np" for width in (4, 20, 40) for tail in (5, 10))
 PAIRS = GRID
-# PMOS pairs on L = 2 um tails; t: n-well on the source, v: on vdd as the plain grid pairs
-PAIRS += ("p40_20", "p80_20", "p40t_20", "p80t_20", "p80_15", "p80t_15", "p20t_5", "p40t_5", "p20t_10", "p40t_10", "p80t_5", "p80_5", "p40v_5")
+# PMOS pairs on L = 2 um tails; t: n-well on the source
+PAIRS += ("p40_20", "p80_20", "p40t_20", "p80t_20", "p80_15", "p80t_15",
+          "p20t_5", "p40t_5", "p20t_10", "p40t_10", "p80t_5", "p80_5")
+# grid pairs also run on an L = 2 um tail
+GRID_ON_L2 = ("p40_5",)
 
 # pair and tail of each comparator as drawn, both tails L = 2 um
 DRAWN = {"comp_nin": ("n20_10", "tn20l2_10"), "comp_pin": ("p40_10", "tp88l2_10")}
 
 TAILS = tuple(f"t{flavour}{width}_{tail}" for flavour in "np" for width in (2, 5, 10, 20, 40) for tail in (5, 10))
-TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20", "tp132l2_15", "tp60l2_5", "tp88l2_5")
+TAILS += tuple(tail for pair, tail in DRAWN.values()) + ("tp176l2_20", "tp132l2_15", "tp60l2_5")
 # L = 2 um PMOS tails of the comp_pin options, by tail current
 PMOS_L2_TAILS = {"20": "tp176l2_20", "15": "tp132l2_15", "5": "tp60l2_5", "10": "tp88l2_10"}
 LEVELS_MV = tuple(range(50, 351, 25))
@@ -325,8 +328,9 @@ def drawn_report(results, vdd=HEADROOM_VDD):
 def pairings():
     for pair in PAIRS:
         current = pair.split("_")[1]
-        if pair[0] == "p" and pair not in GRID:
+        if pair[0] == "p" and (pair not in GRID or pair in GRID_ON_L2):
             yield pair, PMOS_L2_TAILS[current]
+        if pair not in GRID:
             continue
         for width in (10, 20, 40):
             yield pair, f"t{pair[0]}{width}_{current}"
