@@ -264,12 +264,13 @@ Why ``comp_pin`` misses its rows
 
 Before the clamp, both cells were slow for the same reason: ``o1`` sits on a rail before the
 crossing and has to swing about 0.6 V to the second stage's trip (``comp_pin`` schematic,
-ss_cold, in a scratch run), while the pair's current grows only with the ramp. In the
-netlists extracted before the clamp (``signoff run signoff/comparators.toml`` on the first
-cells), ``o1`` carried 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of wiring, against
-17.8 fF of devices on ``o1`` of that ``comp_nin`` by the hand sum of ``tests/test_comparator.py``
-(21.9 fF with the clamp's MPR and MF), and ``o2`` and the tail as much again. Moving the tail row of ``comp_nin`` next to the pair changed the delay at
-sf_cold by +0.07 ns, so the floorplan alone is not the lever.
+ss_cold, in a scratch run), while the pair's current grows only with the ramp. In the netlists
+extracted before the clamp (``signoff run signoff/comparators.toml`` on the first cells),
+``o1`` carried 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of wiring, against 17.8 fF of
+devices on ``o1`` of that ``comp_nin`` by the hand sum of ``tests/test_comparator.py`` (21.9 fF
+with the clamp's MPR and MF), and ``o2`` and the tail as much again. Moving the tail row of
+``comp_nin`` next to the pair changed the delay at sf_cold by +0.07 ns, so the floorplan alone
+is not the lever.
 
 ``comp_pin`` has three faults of its own, all in the extracted run of the results:
 
