@@ -55,11 +55,14 @@ mirror's level with MF at two fingers, the extracted cell in a scratch deck). At
 125 C, MP6 and MPR leak; with the resistors low the bias is strong enough that ``c`` stays
 high and ``o1`` rises to ``vdd`` as without the clamp, and MN7 is sized to hold ``o2`` down
 against MP6's leakage there. With the resistors high the clamp stays on, but MPR works at
-0.29 V of Vsd (two MF fingers, schematic, ff, 1.65 V) or 0.40 V (one finger, extracted)
+0.29 V of Vsd (two MF fingers, schematic, ff, 1.65 V) or 0.40 V (one finger, extracted; both
+scratch traces)
 against more than 1 V on MP6 and carries less per finger, so MP6 rests near
 MN7's current and ``o2`` near the inverter's trip: ``out`` comes back slowly. MF has one
 finger, so that ``c`` sits lower and MPR sees more of MP6's Vsd; that took the extracted
-recovery there from 16.5 to 13.05 ns, still over its row.
+recovery there from 16.5 ns (``signoff run signoff/vaf_osc_crossings.toml --only spec``, with
+the comparator rows then in it) to 13.05 ns (``signoff run signoff/comparators.toml``), still
+over its row.
 
 .. list-table:: ``comp_nin``
    :header-rows: 1
