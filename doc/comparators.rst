@@ -3,18 +3,17 @@ Comparators
 
 ``comp_nin`` (side a, NMOS input) compares ``vosca`` with ``vca`` over 0.519 to 0.701 vdd, and
 ``comp_pin`` (side b, PMOS input) compares ``voscb`` with ``vcb`` over 0.299 to 0.481 vdd.
-Their schematics in ``cells/`` hold device lines written out finger by finger from
-``lugworm/blocks/comparator.py``, and both are laid out whole from the primitives by the block
-assembler.
+Their schematics in ``cells/`` are generated finger by finger from the drawn rows by
+``python -m lugworm.blocks.comparator``, and both are laid out whole from the primitives by the
+block assembler.
 
 **Status: not signed off.** Both cells are DRC and LVS clean and extracted, and both load
 the OTAs in the loop bench of the oscillator configurations. Their own rows live in the
 working configuration ``signoff/comparators.toml`` (not a CI configuration; it ends SIGNOFF
-FAIL), and both stay in ``signoff/pending``. ``comp_nin`` meets its delay, reset and supply
-rows at every corner there, but misses its recovery row at ff and fs, 125 C, with the
-resistors high, and its common-mode row at 0.75 vdd, outside its window. ``comp_pin`` misses
-its delay and recovery rows, and at fs, 125 C and 1.35 V it rests in the decided state at
-the low end of its window.
+FAIL while ``comp_pin`` misses), and both stay in ``signoff/pending``. ``comp_nin`` meets its
+delay, common-mode, recovery, reset and supply rows at every corner there; under mismatch it
+does not (Mismatch). ``comp_pin`` misses its delay and recovery rows, and at fs, 125 C and
+1.35 V it rests in the decided state at the low end of its window.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -48,21 +47,19 @@ input pairs).
 has to fall about 0.6 V to the second stage's trip after the crossing. MPR and MNR copy MP6
 and MN7 at half the current per MP6 finger, so their output ``c`` falls as soon as MP6
 would carry less than half of MN7's current, and the follower MF then sinks the pair's
-current from ``o1``. ``o1`` rests where MP6 carries half of MN7's current: 58 mV above the
-mirror's level on the schematic at tt and 1.5 V (``tests/test_comparator.py``). At sf,
--40 C and 1.35 V, MF's gate reaches ``vss`` first and ``o1`` rests higher (0.12 V above the
-mirror's level with MF at two fingers, the extracted cell in a scratch deck). At ff and fs,
-125 C, MP6 and MPR leak; with the resistors low the bias is strong enough that ``c`` stays
-high and ``o1`` rises to ``vdd`` as without the clamp, and MN7 is sized to hold ``o2`` down
-against MP6's leakage there. With the resistors high the clamp stays on, but MPR works at
-0.29 V of Vsd (two MF fingers, schematic, ff, 1.65 V) or 0.40 V (one finger, extracted; both
-scratch traces)
-against more than 1 V on MP6 and carries less per finger, so MP6 rests near
-MN7's current and ``o2`` near the inverter's trip: ``out`` comes back slowly. MF has one
-finger, so that ``c`` sits lower and MPR sees more of MP6's Vsd; that took the extracted
-recovery there from 16.5 ns (``signoff run signoff/vaf_osc_crossings.toml --only spec``, with
-the comparator rows then in it) to 13.05 ns (``signoff run signoff/comparators.toml``), still
-over its row.
+current from ``o1``. ``o1`` rests where MP6 carries half of MN7's current: 56 mV above the
+mirror's level on the schematic at tt and 1.5 V (the operating point of
+``tests/test_comparator.py``). MPC, a cascode with its gate on ``vss``, keeps MPR's drain and
+its gate-drain capacitance to ``o1`` off ``c``. At sf, -40 C and 1.35 V, MF's gate reaches
+``vss`` first and ``o1`` rests higher. At ff and fs, 125 C, MP6 and MPR leak; with the
+resistors low ``c`` stays high and ``o1`` rises to ``vdd`` as without the clamp, and MN7 is
+sized to hold ``o2`` down against MP6's leakage there. With the resistors high the clamp stays
+on with MPR at less Vsd than MP6, so MP6 rests nearer MN7's current and ``o2`` nearer the
+inverter's trip; two MP8 fingers lift that trip so that ``out`` comes back in time.
+
+MN7 has a row of its own. Beside MNR in the tail row, ``c`` and ``o2`` ran on neighbouring
+tracks and coupled by about 9 fF, which held the clamp on while ``o2`` fell and slowed both
+edges.
 
 .. list-table:: ``comp_nin``
    :header-rows: 1
@@ -80,16 +77,16 @@ over its row.
      - pfet 4/0.35
      - mirror load
    * - MN5
-     - nfet 20/2
+     - nfet 22/2
      - tail
    * - MP6, MN7
      - pfet 4/0.35, nfet 16/2
      - second stage
-   * - MPR, MNR, MF
-     - pfet 2/0.35, nfet 4/2, pfet 1/0.35
+   * - MPR, MPC, MNR, MF
+     - pfet 2/0.35, pfet 1/0.35, nfet 4/2, pfet 2/0.35
      - ``o1`` clamp
    * - MP8, MN8
-     - pfet 1/0.35, nfet 0.84/0.35
+     - pfet 2/0.35, nfet 0.84/0.35
      - output inverter
    * - MI1, MI2
      - nfet 0.42/0.35, pfet 1/1
@@ -173,8 +170,13 @@ ss_cold, ff_hot, fs_cold, sf_cold, fs_hot, sf_hot, ff_hot_rc_high and fs_hot_rc_
      - Status
    * - ``comp_delay_nin``
      - 4.6 ns
-     - 2.51 ns (fs_hot, 1.35 V)
-     - 4.48 ns (fs_hot_rc_high and sf_cold, 1.35 V)
+     - 2.47 ns (fs_hot, 1.35 V)
+     - 4.30 ns (ff_hot_rc_high, 1.35 V)
+     - met
+   * - ``comp_delay_nin_cm``
+     - 4.6 ns
+     - 2.40 ns (sf_cold, 1.35 V)
+     - 4.38 ns (sf_cold, 1.35 V)
      - met
    * - ``comp_delay_pin``
      - 3.6 ns
@@ -185,9 +187,9 @@ ss_cold, ff_hot, fs_cold, sf_cold, fs_hot, sf_hot, ff_hot_rc_high and fs_hot_rc_
      - missed
    * - ``comp_recovery_nin``
      - 10 ns
-     - 4.76 ns (fs_hot_rc_high, 1.65 V)
-     - 13.05 ns (ff_hot_rc_high, 1.65 V); 12.0 ns at fs_hot_rc_high; 9.52 ns at ff_hot
-     - missed
+     - 4.00 ns (fs_hot_rc_high, 1.65 V)
+     - 8.76 ns (ff_hot_rc_high, 1.65 V)
+     - met
    * - ``comp_recovery_pin``
      - 10 ns
      - 9.29 ns (sf_cold, 1.35 V)
@@ -200,8 +202,8 @@ ss_cold, ff_hot, fs_cold, sf_cold, fs_hot, sf_hot, ff_hot_rc_high and fs_hot_rc_
      - met
    * - ``comp_supply_current``
      - 50 uA
-     - 42.7 uA (tt)
-     - 49.5 uA (tt): ``comp_nin`` 32.0, ``comp_pin`` 17.6
+     - 44.2 uA (tt)
+     - 49.0 uA (tt): ``comp_nin`` 31.4, ``comp_pin`` 17.6
      - met
 
 The loop bench (``benches/loop.sp``) loads each OTA with the extracted comparator of its
@@ -209,26 +211,28 @@ side, the timing-node input held at the threshold. The least phase margin is 59.
 ``signoff run signoff/vaf_osc.toml`` (ff_hot, 1.65 V), 58.34 deg over the whole matrix of
 ``signoff run signoff/vaf_osc_full.toml --only spec`` (ff_rc_low, 27 C, 1.65 V) and 61.01 deg
 at the crossings (``signoff run signoff/vaf_osc_crossings.toml --only spec``), against 58.58,
-57.41 and 60.16 deg with the stand-in pairs. Side b carries the ``comp_pin`` drawn now.
+57.41 and 60.16 deg with the stand-in pairs. The three runs were made again on the cells of
+the results, and gave the same figures: the loop sees only the pair's input, which did not
+change. Side b carries the ``comp_pin`` drawn now.
 
 The delay limits are the comparator shares of the drawn pairs from the headroom command (see
 the sizing notes). They assume a 10 uA tail; the cells' own tails carry 5.4 to 8.2 uA at -40 C
 and 1.35 V over the resistor corners (a scratch operating-point run, not in the repository).
 
-``comp_nin`` leaves 0.5 uA of the current budget. A faster ``comp_pin`` will need more
+``comp_nin`` leaves 1.0 uA of the current budget. A faster ``comp_pin`` will need more
 current than the drawn one, so one of the two must give some back.
 
 Kickback, in the same extracted run, is largest in ``comp_nin`` at the top of its window:
-3.9 fC at sf_hot and 1.65 V; ``comp_pin`` gives at most 2.1 fC back (fs_hot, 1.65 V). The
+4.07 fC at sf_hot and 1.65 V; ``comp_pin`` gives at most 2.14 fC back (fs_hot, 1.65 V). The
 ideal-element deck with 8 fC kicked into each timing node at its crossing moves the period by
 -0.141 % and +0.136 % (the ``two_kick`` runs of ``python -m lugworm.sizing.ideal``), against
 3.5 % for q over the charging current.
 
 The hand estimate of ``lugworm.sizing.comparator.two_stage_delay`` (pair gm and tail current
 onto the ``o1`` capacitance until ``o1`` has left its clamp for the second stage's trip, then
-MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.75 ns for the ``comp_nin``
-schematic at tt and 1.5 V, against 2.26 ns from the bench (``tests/test_comparator.py``); it
-leaves out the inverter and MP6's Miller capacitance.
+MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.77 ns for the ``comp_nin``
+schematic at tt and 1.5 V, against 2.14 to 2.17 ns from the bench (``tests/test_comparator.py``);
+it leaves out the inverter and MP6's Miller capacitance.
 
 Common-mode case
 ----------------
@@ -246,20 +250,19 @@ with all six window parameters set.
      - ``comp_nin``
      - ``comp_pin``
    * - ss_cold
-     - 4.13 to 4.23 ns
+     - 3.83 to 3.96 ns
      - 7.21 to 7.81 ns (worst at 0.55 vdd)
    * - fs_cold
-     - 3.98 to 4.19 ns
+     - 3.82 to 4.07 ns (worst at 0.45 vdd)
      - 6.95 to 7.78 ns (worst at 0.25 vdd)
    * - sf_cold
-     - 4.37 to 4.66 ns (worst at 0.75 vdd)
+     - 4.10 to 4.38 ns (worst at 0.75 vdd)
      - 6.75 to 7.35 ns
 
-``comp_nin`` first fails at sf_cold and 0.75 vdd, 0.05 vdd past the top of its window, by
-0.06 ns; ``comp_pin`` fails everywhere. In the same runs the reset check failed at fs_cold with
-the threshold of ``comp_nin`` at 0.48 vdd, below its window: after ``en`` rose and before its
-crossing, with its node at 0 V, ``out`` dipped to 0.96 V, under the check's 0.9 vdd but above
-vdd/2 (the same run repeated alone). The far end of each range is kept as a row,
+``comp_nin`` meets 4.6 ns over the whole range; ``comp_pin`` fails everywhere. In the same runs
+the reset check failed at fs_cold with the threshold of ``comp_nin`` at 0.48 vdd, below its
+window: after ``en`` rose and before its crossing, with its node at 0 V, ``out`` dipped to
+1.05 V, under the check's 0.9 vdd but above vdd/2. The far end of each range is kept as a row,
 ``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
 Why ``comp_pin`` misses its rows
@@ -344,7 +347,7 @@ them, the pair at 40/0.35 per device and the tail on PMOS 4/2 units from ``bp``:
        L = 1 um
      - 4.3 to 4.6 ns, 3.0 to 3.8 ns at 125 C
      - decides at every case run, but draws 20.5 uA at tt while waiting, against the 17.7 uA
-       that ``comp_nin`` leaves of the budget
+       that ``comp_nin`` then left of the budget
    * - The same with the pair at 80/0.35 per device on a 5 uA tail (share 6.18 ns with the
        n-well on ``vdd``, sizing notes), MF back at 1/0.35
      - 3.3 to 3.5 ns, 1.6 to 2.0 ns at 125 C
@@ -363,7 +366,7 @@ ns, but at fs and 125 C MP6 (4/0.35) leaks 1.9 uA per finger with 0.06 V of Vsg 
 operating point), more than MN7 carried, so ``o2`` rested near 0.9 V and ``out`` came back
 16 ns after the node. MP6 at L = 0.5 um cut the leakage but gave 5.1 ns; MP6 at 3/0.35 or
 2/0.35 with a stronger MN7 gave 4.8 to 4.9 ns. MN7 at 16/2 with the clamp at half its current
-is the drawn cell.
+was drawn.
 
 For the recovery at ff and fs, 125 C with the resistors high (``comp_nin`` with one MF
 finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.65 V):
@@ -375,7 +378,7 @@ finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.
      - Delay
      - Recovery, ff and fs
      - Run
-   * - None (drawn cell)
+   * - None (the cell then drawn)
      - 4.48 ns
      - 12.7 and 12.0 ns
      - scratch deck
@@ -396,14 +399,65 @@ finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.
      - 8.70 and 8.27 ns
      - scratch deck
 
-Each trades delay at fs, 125 C and 1.35 V for recovery, and none meets both rows; a larger MN7
-would need current that the budget does not leave. The extracted cell couples ``o2`` to ``c``
-with 9.0 fF of wiring, which works as positive feedback on both edges: with that capacitance
+Each trades delay at fs, 125 C and 1.35 V for recovery, and none of these meets both rows; a larger MN7
+would need current that the budget does not leave. That extracted cell coupled ``o2`` to ``c``
+with 9.0 fF of wiring, which worked as positive feedback on both edges: with that capacitance
 moved to ground in a copy of the extracted netlist (scratch deck), the recovery fell from 12.7
 to 10.7 ns (ff) and from 12.0 to 10.7 ns (fs), and the delay at sf, -40 C, 1.35 V and 0.701 vdd
 rose from 4.48 to 4.69 ns. Putting MP6 at the far end of the ``psecond`` row cut that coupling
 only to 7.2 fF, and reordering the rows moved the wiring of ``o2`` by less than 4 fF (Magic
 extractions of scratch layouts).
+
+The drawn cell came from that one in these steps, each extracted and run at sf, -40 C,
+1.35 V (delay at 0.701 and 0.75 vdd) and at ff and fs, 125 C, resistors high, 1.65 V
+(recovery), with ``signoff sim signoff/comparators.toml comp --corner X --at vdd=V`` on
+scratch copies (not in the repository):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay, 0.701 / 0.75 vdd
+     - Recovery, ff / fs
+   * - None (MF one finger, MN7 beside MNR, MP8 one finger, MN5 10 units)
+     - 4.48 / 4.66 ns
+     - 13.05 / 12.0 ns
+   * - Hysteresis from ``out`` into the clamp, two PMOS in the enable row
+     - 4.97 ns
+     - 10.66 ns
+   * - The same with two NMOS in the logic row
+     - 4.67 / 4.88 ns
+     - 11.93 ns
+   * - Capacitor of 2 to 4 fF from ``out`` to ``o1`` (netlist edit)
+     - slower
+     - slower
+   * - MN7 in a row of its own, ``psecond`` ordered MPR, MF, MP6, MP8 (``c`` to ``o2``
+       1.4 fF, ``o2`` 25 fF instead of 35 fF)
+     - 4.70 / 4.88 ns
+     - 9.41 ns
+   * - That, with the MPC cascode and MF at two fingers
+     - 4.36 / 4.54 ns
+     - 9.99 / 10.08 ns
+   * - A: that, with MP8 at two fingers
+     - 4.41 / 4.60 ns
+     - 8.76 / 8.52 ns
+   * - A with MF at three fingers
+     - 4.34 / 4.52 ns
+     - 10.12 / 10.93 ns
+   * - A with MN7 at ten units
+     - 4.61 / 4.85 ns
+     - 7.19 / 6.82 ns
+   * - A with MN5 at 11 units (drawn)
+     - 4.21 / 4.38 ns
+     - 8.52 ns (fs)
+   * - A with MN5 at 12 units
+     - 4.13 / 4.30 ns
+     - 8.41 ns (fs); 50.3 uA at tt, over the budget
+   * - A with MN7 at four units and MNR at one
+     - 3.81 / 3.88 ns
+     - 20.4 ns: decided before the crossing
+
+Each hysteresis loop routed ``c`` across the cell, and its wiring cost more than the loop gave.
 
 Mismatch
 --------
@@ -419,24 +473,23 @@ Mismatch
      - Over 30 samples
      - Sigma
    * - ``delay_nin_ns``
-     - 3.60 to 3.65 ns
-     - 2.92 to 4.72 ns
-     - 0.30 ns
+     - 3.49 to 3.54 ns
+     - 2.80 to 4.31 ns
+     - 0.26 ns
    * - ``delay_pin_ns``
      - 5.43 to 5.54 ns
-     - 4.80 to 6.58 ns
-     - 0.35 ns
+     - 4.65 to 6.39 ns
+     - 0.37 ns
    * - ``recover_nin_ns``
-     - 6.34 ns
-     - 5.11 to 7.77 ns
-     - 0.76 ns
+     - 6.02 ns
+     - 4.72 to 8.19 ns
+     - 0.84 ns
    * - ``idd_ua``
-     - 49.5 uA
-     - 44.8 to 55.6 uA
-     - 2.25 uA
+     - 49.0 uA
+     - 42.1 to 55.0 uA
+     - 3.19 uA
 
-The spread is the comparator's input offset over the ramp's slope (0.30 ns is about 9 mV).
-One sample of ``comp_nin`` passes its 4.6 ns row at tt, and the supply current of both
-cells passes 50 uA in some samples, so these rows, which hold the nominal cells only, do not
-hold under mismatch. No row runs samples yet, and the worst corners were not run with
-mismatch.
+The spread is the comparator's input offset over the ramp's slope (0.26 ns is about 8 mV).
+Every sample of ``comp_nin`` meets its delay and recovery rows at tt, but the supply current
+of both cells passes 50 uA in some samples, so the supply row, which holds the nominal cells
+only, does not hold under mismatch. No row runs samples yet.

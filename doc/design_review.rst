@@ -84,9 +84,9 @@ The switching-order change (see the changes to the plan) went through a fault hu
 The first drawn comparators (``comp_nin`` and ``comp_pin``, see the comparator notes) were
 run through the design review's comparator common-mode case, and six faults turned up on
 the way; the ``o1`` clamp of ``comp_nin``, the recovery rows and the 125 C corners of the
-comparator configuration added five more, and the oscillator's crossing corners, the first
-mismatch run and the folded ``comp_pin`` options three more. Both cells stay in
-``signoff/pending``.
+comparator configuration added five more, the oscillator's crossing corners, the first
+mismatch run and the folded ``comp_pin`` options three more, and the wiring of the ``comp_nin``
+clamp one more. Both cells stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +102,9 @@ mismatch run and the folded ``comp_pin`` options three more. Both cells stay in
        moves less than 0.6 ns over the range, so the tails hold; the cells are slow
        everywhere.
      - High
-     - ``comp_nin``: ``o1`` clamped near the second stage's trip; now 3.98 to 4.66 ns, first
-       failing at sf_cold and 0.75 vdd, outside its window, by 0.06 ns. ``comp_pin``: none yet,
-       6.75 to 7.81 ns (the same runs, ``signoff sim`` in the comparator notes).
+     - ``comp_nin``: ``o1`` clamped near the second stage's trip; 4.38 ns at sf_cold and 0.75
+       vdd, the worst of the range (``signoff run signoff/comparators.toml``). ``comp_pin``: none
+       yet, 6.75 to 7.81 ns (``signoff sim`` runs of the comparator notes).
      - ``comp_delay_nin_cm`` and ``comp_delay_pin_cm`` of ``signoff/comparators.toml``.
    * - Extraction roughly doubles the schematic delay: 3.29 to 5.73 ns (``comp_nin``) and
        4.04 to 7.58 ns (``comp_pin``) at ss_cold and 1.35 V (the two runs of the comparator
@@ -163,14 +163,23 @@ mismatch run and the folded ``comp_pin`` options three more. Both cells stay in
        replica error leaves MP6 near MN7's current and ``o2`` near the inverter's trip. The
        comparator configuration had run 125 C only with the resistors low.
      - High
-     - MF cut to one finger: 13.05 ns, still missed. MPR at three fingers met the recovery
-       (9.84 ns) but took the delay at fs, 125 C and 1.35 V to 5.03 ns against 4.6; a stronger
-       MP8 or a weaker MN8 moved it the same way (comparator notes). Open.
+     - MF cut to one finger: 13.05 ns, still missed; MPR at three fingers, a stronger MP8 or
+       a weaker MN8 met it only with the delay over 4.6 ns. Then the next row's fix, MF back
+       at two fingers, MP8 at two and MN5 at 11 units: 8.76 ns at ff_hot_rc_high and 1.65 V,
+       with every delay row met (``signoff run signoff/comparators.toml``, comparator notes).
      - ``ff_hot_rc_high`` and ``fs_hot_rc_high`` in ``signoff/comparators.toml``,
        ``comp_recovery_nin`` there.
+   * - In the extracted ``comp_nin``, ``c`` and ``o2`` ran on neighbouring tracks (MNR beside
+       MN7 in the tail row) and coupled by about 9 fF, which held the clamp on while ``o2`` fell:
+       with that capacitance moved to ground in a copy of the extracted netlist, the recovery
+       at 125 C with the resistors high fell from 12.7 to 10.7 ns.
+     - High
+     - MN7 in a row of its own, and the cascode MPC between MPR and ``c``: 1.79 fF left in
+       the drawn cell's extraction.
+     - ``comp_recovery_nin`` at ``ff_hot_rc_high`` and ``fs_hot_rc_high``.
    * - Mismatch moves the comparator delay by its input offset over the ramp's slope: over 30
-       samples at tt and 1.5 V (extracted) ``comp_nin`` takes 2.92 to 4.72 ns (sigma 0.30 ns)
-       against 3.6 ns nominal, and the two cells draw 44.8 to 55.6 uA against 49.5 uA. The
+       samples at tt and 1.5 V (extracted) ``comp_nin`` takes 2.80 to 4.31 ns (sigma 0.26 ns)
+       against 3.5 ns nominal, and the two cells draw 42.1 to 55.0 uA against 49.0 uA. The
        delay and supply rows hold the nominal cells only.
      - High
      - Open: no row runs samples yet, and the worst corners were not run with mismatch.

@@ -69,7 +69,7 @@ end
 foreach finger 0 1 2 3
   let gm2 = gm2 + @m.xbalanced.xmp6_{$finger}.msky130_fd_pr__pfet_01v8_lvt[gm]
 end
-foreach finger 0 1 2 3 4 5 6 7 8 9
+foreach finger 0 1 2 3 4 5 6 7 8 9 10
   let tail = tail + @m.xbalanced.xmn5_{$finger}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
 let trip = v(xbalanced.d1)
@@ -96,7 +96,7 @@ O1_FF = {
     "MP6 gate, 4/0.35, two thirds of Cox": 2 / 3 * 4 * 0.35 * 8.3,
     "MH2 drain, 2/1": 0.8 * (2 * 0.34 * 0.77 + 2 * 1.34 * 0.092),
     "MPR gate, 2/0.35, two thirds of Cox": 2 / 3 * 2 * 0.35 * 8.3,
-    "MF source, 1 region of 1 um": 0.8 * (0.17 * 0.77 + 1.34 * 0.092),
+    "MF sources, 2 fingers of 1 um": 0.8 * (2 * 0.17 * 0.77 + 2 * 1.34 * 0.092),
 }
 
 
@@ -106,7 +106,7 @@ O2_FF = {
     "MP6 gate-drain overlap, 4 um": 4 * 0.24,
     "MN7 drains, 8 fingers of 2 um": 0.8 * (8 * 0.34 * 1.21 + 8 * 2.34 * 0.032),
     "MH1 drain, 0.42/0.35": 0.8 * (0.0714 * 1.21 + 0.76 * 0.032),
-    "MP8 gate, 1/0.35, two thirds of Cox": 2 / 3 * 1 * 0.35 * 8.3,
+    "MP8 gate, 2/0.35, two thirds of Cox": 2 / 3 * 2 * 0.35 * 8.3,
     "MN8 gate, 0.84/0.35, two thirds of Cox": 2 / 3 * 0.84 * 0.35 * 8.3,
 }
 

@@ -1,8 +1,12 @@
-"""Comparator generator: pair drains and unknown names."""
+"""Comparator generator: pair drains, the committed schematics and unknown names."""
+
+from pathlib import Path
 
 import pytest
 
 from lugworm.blocks import comparator
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # schematic
@@ -11,6 +15,19 @@ def test_inm_device_drains_into_the_mirror_output(name, pair):
     lines = comparator.schematic_lines(name)["pair"]
     assert all(line.split()[1] == "o1" for line in lines if line.startswith(f"X{pair}1_"))
     assert all(line.split()[1] == "d1" for line in lines if line.startswith(f"X{pair}2_"))
+
+
+@pytest.mark.parametrize("name", ["comp_nin", "comp_pin"])
+def test_committed_schematic_is_the_generated_one(name):
+    assert (ROOT / f"cells/{name}.spice").read_text() == comparator.schematic(name)
+
+
+def test_child_in_no_section_is_refused(monkeypatch):
+    sections = {title: tuple(c for c in children if c != "pload")
+                for title, children in comparator.SECTIONS.items()}
+    monkeypatch.setattr(comparator, "SECTIONS", sections)
+    with pytest.raises(comparator.ComparatorError, match="child pload of comp_nin is in no schematic section"):
+        comparator.schematic("comp_nin")
 
 
 # bad parameters

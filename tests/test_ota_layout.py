@@ -28,6 +28,19 @@ def test_short_gate_is_refused():
         ota.device_row("t", "n", 1, 0.3, [ota.Device("M1", "d", "g", "vss")])
 
 
+# internal nets
+def test_internal_net_gets_no_port():
+    devices = [ota.Device("MA", "x", "g", "vdd"), ota.Device("MB", "d", "vss", "x")]
+    row = ota.device_row("t", "p", 1, 0.35, devices, internal=("x",))
+    assert "x" not in row.nets and {"d", "g", "vss", "bulk"} <= set(row.nets)
+    assert any(line.split()[1] == "x" for line in row.lines)
+
+
+def test_internal_net_on_no_device_is_refused():
+    with pytest.raises(ota.OtaError, match="internal net y is on no device of row t"):
+        ota.device_row("t", "p", 1, 0.35, [ota.Device("MA", "x", "g", "vdd")], internal=("y",))
+
+
 @pytest.mark.parametrize("side", [1.99, 30.01, "8", float("nan")])
 def test_miller_capacitor_off_the_kit_range_is_refused(side):
     with pytest.raises(ValueError):

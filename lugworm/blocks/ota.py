@@ -107,8 +107,11 @@ def finger_lines(child, flavour, w, l, gates, regions, owners, nets):
     return lines
 
 
-def device_row(child, flavour, w, l, devices, letters=None):
-    """A row of any devices; letters (device name: unit letter) makes it a matched group."""
+def device_row(child, flavour, w, l, devices, letters=None, internal=()):
+    """A row of any devices; letters (device name: unit letter) makes it a matched group.
+
+    Nets in internal stay inside the row, on its own tracks, and get no port.
+    """
     if flavour not in RAILS:
         raise OtaError(f"unknown flavour {flavour!r}, use 'n' or 'p'")
     rail = RAILS[flavour]
@@ -126,7 +129,10 @@ def device_row(child, flavour, w, l, devices, letters=None):
                    members=placeholders)
     nets = {net: net for net in below + above}
     nets["bulk"] = rail
-    design = build_row(child, spec, list(nets))
+    if stray := sorted(set(internal) - set(nets)):
+        raise OtaError(f"internal net {', '.join(stray)} is on no device of row {child}")
+    ports = {net: block for net, block in nets.items() if net not in internal}
+    design = build_row(child, spec, list(ports))
     if letters:
         p = design.params
         row = "".join("-" if owner is None else letters[owner.name] for owner in owners)
@@ -137,7 +143,7 @@ def device_row(child, flavour, w, l, devices, letters=None):
                                          fingers=2)]
     else:
         design.params["groups"] = []
-    part = Part(child, design, nets)
+    part = Part(child, design, ports)
     part.lines = finger_lines(child, flavour, w, l, gates, regions, owners, nets)
     return part
 

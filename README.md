@@ -50,7 +50,7 @@ CI also prints `tests/misses.txt`, which lists failing test cases of our own by 
 |---|---|
 | `lugworm/` | the Python package: `tech/` (layers, grids, templates), `primitives/`, `blocks/`, `sizing/`, `checks/`, GDS export and netlists |
 | `benches/` | ngspice testbenches for sign-off and sizing |
-| `cells/` | hand-written schematics, except the comparators' device lines, written out finger by finger from their block generator |
+| `cells/` | hand-written schematics, except the comparators, generated finger by finger by `python -m lugworm.blocks.comparator` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/` | symbol, LEF and Verilog views with their generators |
 | `doc/` | datasheet and design notes |
