@@ -273,10 +273,10 @@ crossing and has to swing about 0.6 V to the second stage's trip (``comp_pin`` s
 ss_cold, in a scratch run), while the pair's current grows only with the ramp. In the netlists
 extracted before the clamp (``signoff run signoff/comparators.toml`` on the first cells),
 ``o1`` carried 19 fF (``comp_nin``) and 23 fF (``comp_pin``) of wiring, against 17.8 fF of
-devices on ``o1`` of that ``comp_nin`` by the hand sum of ``tests/test_comparator.py`` (21.9 fF
-with the clamp's MPR and MF), and ``o2`` and the tail as much again. Moving the tail row of
-``comp_nin`` next to the pair changed the delay at sf_cold by +0.07 ns, so the floorplan alone
-is not the lever.
+devices on ``o1`` of that ``comp_nin`` by the hand sum of ``tests/test_comparator.py``
+(22.1 fF with the drawn clamp's MPR and two MF fingers), and ``o2`` and the tail as much
+again. Moving the tail row of ``comp_nin`` next to the pair changed the delay at sf_cold by
++0.07 ns, so the floorplan alone is not the lever.
 
 ``comp_pin`` has three faults of its own, all in the extracted run of the results:
 
@@ -288,6 +288,15 @@ is not the lever.
   point of the schematic), both halves carry the same current although the inputs are 108 mV
   apart, and ``o1`` rests above MN6's trip, so ``out`` is low before the crossing. The NMOS
   mirror needs more Vgs there than the PMOS pair leaves it.
+
+Within the current budget the two delay rows do not fit together with the circuits tried:
+``comp_nin``, whose NMOS pair has the easier headroom, takes 3.8 to 4.4 ns at -40 C and 1.35 V
+(common-mode table) on 31.4 uA, and ``comp_pin`` has to reach 3.6 ns on the 18.6 uA left,
+with more gm per unit of ``o1`` capacitance than ``comp_nin`` has on about 60 % of its current.
+Of the 27.0 uA that ``comp_nin`` draws while it waits (schematic, tt, 1.5 V, node 0.08 vdd below
+its threshold, an operating point in a scratch deck), 9.9 uA is the tail, 7.9 uA the mirror's
+copy of it that MF carries from ``o1`` to ``vss`` (the price of the clamp), 5.4 uA the second
+stage, 1.9 uA the clamp's replica, 1.7 uA the reference and 0.3 uA its start-up.
 
 Scratch cells for ``comp_pin``, drawn by the generator with changed parts, extracted, and run
 in the comp bench's delay instances at ss and sf, -40 C and 1.35 V, and at fs, 125 C and 1.65 V
@@ -399,14 +408,14 @@ finger, extracted; delay at fs, 125 C, resistors high and 1.35 V, recovery at 1.
      - 8.70 and 8.27 ns
      - scratch deck
 
-Each trades delay at fs, 125 C and 1.35 V for recovery, and none of these meets both rows; a larger MN7
-would need current that the budget does not leave. That extracted cell coupled ``o2`` to ``c``
-with 9.0 fF of wiring, which worked as positive feedback on both edges: with that capacitance
-moved to ground in a copy of the extracted netlist (scratch deck), the recovery fell from 12.7
-to 10.7 ns (ff) and from 12.0 to 10.7 ns (fs), and the delay at sf, -40 C, 1.35 V and 0.701 vdd
-rose from 4.48 to 4.69 ns. Putting MP6 at the far end of the ``psecond`` row cut that coupling
-only to 7.2 fF, and reordering the rows moved the wiring of ``o2`` by less than 4 fF (Magic
-extractions of scratch layouts).
+Each trades delay at fs, 125 C and 1.35 V for recovery, and none of these meets both rows; a
+larger MN7 would need current that the budget does not leave. That extracted cell coupled
+``o2`` to ``c`` with 9.0 fF of wiring, which worked as positive feedback on both edges: with
+that capacitance moved to ground in a copy of the extracted netlist (scratch deck), the
+recovery fell from 12.7 to 10.7 ns (ff) and from 12.0 to 10.7 ns (fs), and the delay at sf,
+-40 C, 1.35 V and 0.701 vdd rose from 4.48 to 4.69 ns. Putting MP6 at the far end of the
+``psecond`` row cut that coupling only to 7.2 fF, and reordering the rows moved the wiring of
+``o2`` by less than 4 fF (Magic extractions of scratch layouts).
 
 The drawn cell came from that one in these steps, each extracted and run at sf, -40 C,
 1.35 V (delay at 0.701 and 0.75 vdd) and at ff and fs, 125 C, resistors high, 1.65 V
@@ -491,5 +500,29 @@ Mismatch
 
 The spread is the comparator's input offset over the ramp's slope (0.26 ns is about 8 mV).
 Every sample of ``comp_nin`` meets its delay and recovery rows at tt, but the supply current
-of both cells passes 50 uA in some samples, so the supply row, which holds the nominal cells
-only, does not hold under mismatch. No row runs samples yet.
+of both cells passes 50 uA in some samples.
+
+At the corners where ``comp_nin``'s rows are tightest, with the same 30 seeds
+(``signoff sim signoff/comparators.toml comp --corner X --at vdd=V --samples 30``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Nominal
+     - Over 30 samples
+     - Past the row
+   * - sf_cold, 1.35 V
+     - ``delay_nin_ns``
+     - 4.13 to 4.21 ns
+     - 3.52 to 5.42 ns (sigma 0.32 ns)
+     - 7 samples over 4.6 ns
+   * - ff_hot_rc_high, 1.65 V
+     - ``recover_nin_ns``
+     - 8.76 ns
+     - 7.05 to 11.81 ns (sigma 1.34 ns)
+     - 5 samples over 10 ns
+
+So the delay, recovery and supply rows hold the nominal cells only, and do not hold under
+mismatch. No row runs samples yet.

@@ -179,12 +179,14 @@ clamp one more. Both cells stay in ``signoff/pending``.
      - ``comp_recovery_nin`` at ``ff_hot_rc_high`` and ``fs_hot_rc_high``.
    * - Mismatch moves the comparator delay by its input offset over the ramp's slope: over 30
        samples at tt and 1.5 V (extracted) ``comp_nin`` takes 2.80 to 4.31 ns (sigma 0.26 ns)
-       against 3.5 ns nominal, and the two cells draw 42.1 to 55.0 uA against 49.0 uA. The
-       delay and supply rows hold the nominal cells only.
+       against 3.5 ns nominal, and the two cells draw 42.1 to 55.0 uA against 49.0 uA. At
+       sf_cold and 1.35 V, 7 of 30 samples take more than 4.6 ns (up to 5.42 ns); at
+       ff_hot_rc_high and 1.65 V, 5 of 30 come back after more than 10 ns (up to 11.81 ns).
+       The delay, recovery and supply rows hold the nominal cells only.
      - High
-     - Open: no row runs samples yet, and the worst corners were not run with mismatch.
-     - ``signoff sim signoff/comparators.toml comp --corner tt --samples 30`` (comparator
-       notes, mismatch).
+     - Open: no row runs samples yet.
+     - ``signoff sim signoff/comparators.toml comp --samples 30`` at tt, sf_cold and
+       ff_hot_rc_high (comparator notes, mismatch).
    * - In the folded first stages tried for ``comp_pin`` (schematic, comparator notes), the
        clamp's replica MPR works at 0.13 to 0.18 V of Vsd at fs and ff, 125 C, against 1 V on
        MP6, and carries half as much per finger, so ``o1`` rests where MP6 matches MN7 and
