@@ -231,8 +231,8 @@ ideal-element deck with 8 fC kicked into each timing node at its crossing moves 
 The hand estimate of ``lugworm.sizing.comparator.two_stage_delay`` (pair gm and tail current
 onto the ``o1`` capacitance until ``o1`` has left its clamp for the second stage's trip, then
 MP6's gm onto the ``o2`` capacitance up to vdd/2) gives 1.77 ns for the ``comp_nin``
-schematic at tt and 1.5 V, against 2.14 to 2.17 ns from the bench (``tests/test_comparator.py``);
-it leaves out the inverter and MP6's Miller capacitance.
+schematic at tt and 1.5 V, against 2.14 to 2.17 ns from the bench (the two decks of
+``tests/test_comparator.py``); it leaves out the inverter and MP6's Miller capacitance.
 
 Common-mode case
 ----------------

@@ -174,8 +174,8 @@ clamp one more. Both cells stay in ``signoff/pending``.
        with that capacitance moved to ground in a copy of the extracted netlist, the recovery
        at 125 C with the resistors high fell from 12.7 to 10.7 ns.
      - High
-     - MN7 in a row of its own, and the cascode MPC between MPR and ``c``: 1.79 fF left in
-       the drawn cell's extraction.
+     - MN7 in a row of its own, and the cascode MPC between MPR and ``c``: 1.79 fF left
+       (``signoff extract signoff/comparators.toml`` on the drawn cell).
      - ``comp_recovery_nin`` at ``ff_hot_rc_high`` and ``fs_hot_rc_high``.
    * - Mismatch moves the comparator delay by its input offset over the ramp's slope: over 30
        samples at tt and 1.5 V (extracted) ``comp_nin`` takes 2.80 to 4.31 ns (sigma 0.26 ns)

@@ -18,8 +18,8 @@ def parts_nin():
         input_pair("pair", "n", 2.5, 0.35, 4, "MN1", "MN2", drains=("o1", "d1")),
         current_mirror("pload", "p", 1, 0.35, 2, 2, "MP3", "MP4",
                        {"in": "d1", "out": "o1", "src": "vdd", "bulk": "vdd"}),
-        # MN5 and MNR share a row, away from o2: c and o2 on neighbouring tracks of one row
-        # coupled 9 fF, which held the clamp on o2's way down
+        # MN7 in a row of its own: beside MNR, c and o2 ran on neighbouring tracks and
+        # coupled 9 fF, which held the clamp on while o2 fell
         device_row("ntail", "n", 2, 2,
                    [Device("MN5", "tail", "bn", "vss", 11), Device("MNR", "c", "bn", "vss", 2)]),
         device_row("nsecond", "n", 2, 2, [Device("MN7", "o2", "bn", "vss", 8)]),
