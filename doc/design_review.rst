@@ -202,3 +202,29 @@ clamp one more. Both cells stay in ``signoff/pending``.
      - Medium
      - Not drawn; a clamp for ``comp_pin`` needs its gate node driven harder or a fixed bias.
      - ``comp_reset``, whose inputs jump while ``en`` is low.
+
+A random draw of eight layout mutations on the built cells (seed 90417) left two that passed
+every check in CI. Both leave a matched group whose units are no longer drawn alike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - One of the three drain ``licon`` cuts removed from one B unit of ``comp_pin``'s
+       ``nbias`` (fingers 9 and 10), and two of the four ``via3`` cuts removed from one B
+       plate of ``caparray_1to2_u2``. The structure check, DRC, LVS, extraction with
+       capacitance only and the array's bench all passed.
+     - Medium
+     - The structure check compares the units of each matched group on diffusion, poly and
+       ``licon1`` (MiM units on ``capm`` and ``via3``), each relative to its own corner with
+       mirror images allowed, and names every unit that differs with its layers. Routing
+       layers may differ.
+     - The faults ``drain_cut_removed`` (a mirror primitive) and ``via3_removed`` in
+       ``signoff/primitives.toml``, both caught in ``signoff run signoff/primitives.toml``,
+       and ``tests/test_structure.py``. The ``comp_pin`` mutation itself, applied to a copy
+       of the built GDS, reads ``comp_pin/nbias: unit B3 at (25.095, 14.695) um differs from
+       unit B1 on licon1``.

@@ -6,6 +6,8 @@ Every primitive is generated from the parameters in ``lugworm/cells.py`` and sig
 with wiring resistance (capacitance only on the MiM arrays) and the benches below at the five
 process corners of the primitives' limits and at -40, 27 and 125 C. The layouts are described
 in the layout notes, and the structure check holds their guard rings, dummies and centroids.
+It also requires every unit of a matched group to be drawn exactly like the others on diffusion,
+poly and ``licon1`` (``capm`` and ``via3`` for MiM units), mirror images allowed.
 
 Systematic errors
 -----------------

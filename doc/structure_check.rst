@@ -41,8 +41,11 @@ The description (``lugworm/groups.py``) holds one entry per matched group. Coord
      - nets that dummy gates, bodies or plates are tied to
    * - ``region``
      - ``[x0, y0, x1, y1]`` holding every unit and dummy
+   * - ``fingers``
+     - gates, bodies or plates that make one unit (1 when left out)
 
-An unknown kind or ring, a missing field or a region that is not four whole numbers fails the
+An unknown kind or ring, a missing field, a region that is not four whole numbers or that
+reaches outside the cell, and a ``fingers`` that is not a whole number of at least 1 fail the
 group.
 
 Nets
@@ -82,6 +85,23 @@ Order and dummies
 Centroids
    The area centroids of the members' units must agree within 1 nm in x and in y, taken pair
    by pair, so members one 5 nm grid step apart fail.
+
+Units alike
+   Every unit of every member must be drawn like every other unit of the group on the layers
+   that set the device: ``diff``, ``poly`` and ``licon1`` for MOS and resistor units (with
+   ``poly.res`` for resistors), ``capm`` and ``via3`` for MiM units. A MOS unit is a run of
+   ``fingers`` gates of one member (two gates around a shared drain in every cell we build),
+   and it is compared from the gate on its left to the gate on its right, over the whole
+   height of its poly. A resistor unit is compared over its poly and a MiM unit over its
+   plate. The shapes are taken relative to the unit's own lower left corner, and a unit that
+   equals another mirrored left to right, top to bottom or both counts as alike. The units
+   fall into classes of equal drawing, and each unit outside the largest class (the first in
+   reading order on a tie) is named with the layers on which it differs, for example
+   ``unit O2 at (7.170, 3.165) um differs from unit O1 on licon1``. Routing (``li1``,
+   ``mcon`` and the metals) may differ between units, because a compact block may take the
+   drains of A up to ``met1`` and leave those of B on ``li1``. Extraction with capacitance
+   only cannot see a missing cut, and the kit has no model for contact resistance mismatch,
+   so this is the only check that does.
 
 Branch wiring
    For ``res`` groups, the resistance of each branch is solved from its member label to the
@@ -141,7 +161,8 @@ Tests and faults
 
 ``tests/test_structure.py`` runs the check on a pair and a mirror of each flavour from the
 generators and on edited copies of them, and on small resistor and capacitor arrays drawn by
-``tests/cases/structure/synthetic.py``. Three planted faults in ``tests/faults/`` must fail it.
+``tests/cases/structure/synthetic.py``. Six planted faults in ``tests/faults/`` must fail it,
+each a ``[[fault]]`` entry of ``signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +182,19 @@ generators and on edited copies of them, and on small resistor and capacitor arr
    * - ``li1_jumper.patch``
      - four ``li1`` squares in series with one head of branch A of every resistor array
      - ``resarray_high_2x4_w1p41/resarray_high_2x4_w1p41: branch wiring spread``
+   * - ``drain_cut_removed.patch``
+     - the right output unit of ``mirror_n_r2_l0p5`` has two drain ``licon1`` cuts instead of three
+     - ``mirror_n_r2_l0p5/mirror_n_r2_l0p5: unit O2 at (7.170, 3.165) um differs from unit O1 on licon1``
+   * - ``via3_removed.patch``
+     - one B plate of ``caparray_1to2_u2`` (row 1, column 3) has two ``via3`` cuts instead of four
+     - ``caparray_1to2_u2/caparray_1to2_u2: unit B2 at (12.040, 6.940) um differs from unit B1 on via3``
 
 Limits
 ------
 
 The check judges the drawing against its description and the rules above, not the electrical
-effect of a layout. A ring is not required to be contacted or tied to a net. Gates must be
+effect of a layout. Units are compared on their device layers only, and dummies are not
+compared with units. A ring is not required to be contacted or tied to a net. Gates must be
 straight across a horizontal row of diffusion. A resistor branch runs between labelled nets,
 so an internal node that carries a label ends the branch there. The resistances are those of
 the typical corner, and current spreading in wide pads is only approximated by the

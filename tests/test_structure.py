@@ -158,7 +158,10 @@ def test_dummy_on_one_end_only_fails(built, tmp_path, end):
 def test_missing_dummy_fails_when_description_agrees(built, tmp_path):
     found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=remove_end_dummy("right"),
                           description_edit=lambda group: group.update(rows=["-AABBBBAA"])))
-    assert found == ["pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has no dummy at its right end"]
+    assert found[0] == "pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has no dummy at its right end"
+    # the end unit keeps the dummy's diffusion and its cuts
+    assert found[1:] == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit A2 at (6.835, 3.165) um differs from "
+                         "unit A1 on diff and licon1"]
 
 
 def test_gate_on_no_member_and_no_dummy_net_fails(built, tmp_path):
@@ -171,10 +174,18 @@ def test_gate_on_no_member_and_no_dummy_net_fails(built, tmp_path):
 
 # centroids, both orders
 
+def centroid_lines(path):
+    """Centroid problems alone; moved gates also leave the units unlike, which must be said too."""
+    found = problems(path)
+    rest = [line for line in found if "centroids" not in line]
+    assert rest and all(" differs from unit " in line for line in rest)
+    return [line for line in found if "centroids" in line]
+
+
 @pytest.mark.parametrize("letter, dx, passes", [("A", 1, True), ("B", 1, True), ("A", 2, False),
                                                 ("B", 2, False), ("A", 5, False), ("B", 5, False)])
 def test_centroid_offset(built, tmp_path, letter, dx, passes):
-    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=move_gates(letter, dx)))
+    found = centroid_lines(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=move_gates(letter, dx)))
     if passes:
         assert found == []
     else:
@@ -187,8 +198,8 @@ def test_centroid_offset_with_members_named_the_other_way(built, tmp_path):
         group.update(members={"A": "outb", "B": "outa"},
                      rows=[group["rows"][0].translate(str.maketrans("AB", "BA"))])
 
-    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=move_gates("B", 5),
-                          description_edit=swap))
+    found = centroid_lines(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=move_gates("B", 5),
+                                description_edit=swap))
     assert found == ["pair_n_w4_l0p35/pair_n_w4_l0p35: centroids of A and B lie 5.0 nm apart in x "
                      "and 0.0 nm in y, over the 1 nm allowed"]
 
@@ -251,6 +262,7 @@ def test_garbled_description_fails():
     (dict(rows=[]), "rows use [] but members are ['A', 'B']"),
     (dict(rows="-AABBBBAA-"), "is not a list of unit letters"),
     (dict(dummies="bulk"), "is not a list of net names"),
+    (dict(fingers=0), "fingers 0 is not a whole number"),
 ])
 def test_bad_group_fails(built, tmp_path, change, message):
     found = problems(case(built, tmp_path, "pair_n_w4_l0p35",
@@ -332,3 +344,79 @@ def test_capacitor_array_aabb_fails(tmp_path):
     found = problems(synthetic.capacitor_array(tmp_path, order="-AABB-"))
     assert found == ["cap_abba/cap_abba: centroids of A and B lie 6000.0 nm apart in x and 0.0 nm in y, "
                      "over the 1 nm allowed"]
+
+
+# units drawn alike
+
+def drain_cut_removed(letter):
+    """One licon1 fewer on the drain of the first unit of letter (pair rows read -AABBBBAA-)."""
+    def edit(layout, top, group):
+        row = group["rows"][0]
+        first = row.index(letter)
+        gates = gate_polys(layout, top)
+        x = (gates[first].bbox().right + gates[first + 1].bbox().left) // 2
+        diff = kdb.Region(shapes(layout, top, "diff")).bbox()
+        licon = kdb.Region(shapes(layout, top, "licon1"))
+        cut = next(p for p in licon.each() if p.bbox().center().x == x and p.bbox().inside(diff))
+        replace(layout, top, "licon1", licon - kdb.Region(cut))
+    return edit
+
+
+@pytest.mark.parametrize("short, other", [("A", "B"), ("B", "A")])
+def test_unit_with_one_drain_cut_fewer_fails(built, tmp_path, short, other):
+    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=drain_cut_removed(short)))
+    assert len(found) == 1
+    assert found[0].startswith(f"pair_n_w4_l0p35/pair_n_w4_l0p35: unit {short}1 at (")
+    assert found[0].endswith(f"differs from unit {other}1 on licon1")
+
+
+def test_gate_10_nm_longer_fails(built, tmp_path):
+    def longer(layout, top, group):
+        gate = gate_polys(layout, top)[3]
+        poly = kdb.Region(shapes(layout, top, "poly")) - kdb.Region(gate)
+        replace(layout, top, "poly", (poly + kdb.Region(gate.bbox().enlarged(5, 0))).merged())
+
+    # The longer gate also weighs B's centroid 7.3 nm to the left.
+    found = [line for line in problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=longer))
+             if "centroids" not in line]
+    assert [line.split(" at ")[0] for line in found] == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit A1",
+                                                          "pair_n_w4_l0p35/pair_n_w4_l0p35: unit B1"]
+    assert found[0].endswith("differs from unit B2 on diff")
+    assert found[1].endswith("differs from unit B2 on poly")
+
+
+@pytest.mark.parametrize("short, other", [(1, "B1"), (2, "A1")])
+def test_plate_with_one_via3_fewer_fails(tmp_path, short, other):
+    found = problems(synthetic.capacitor_array(tmp_path, short=short))
+    unit = {1: "A1", 2: "B1"}[short]
+    assert len(found) == 1
+    assert found[0].startswith(f"cap_abba/cap_abba: unit {unit} at (")
+    assert found[0].endswith(f"differs from unit {other} on via3")
+
+
+def test_plates_drawn_as_mirror_images_pass(tmp_path):
+    outward = {1: (-300, 0), 2: (-300, 0), 3: (300, 0), 4: (300, 0)}
+    assert problems(synthetic.capacitor_array(tmp_path, shift=outward)) == []
+
+
+def test_plate_with_cuts_moved_up_fails(tmp_path):
+    found = problems(synthetic.capacitor_array(tmp_path, shift={2: (0, 300)}))
+    assert len(found) == 1 and found[0].endswith("differs from unit A1 on via3")
+
+
+def test_unit_described_outside_the_cell_fails(built, tmp_path):
+    def beyond(group):
+        x0, y0, x1, y1 = group["region"]
+        group.update(rows=[group["rows"][0] + "A"], region=[x0, y0, x1 + 100000, y1])
+
+    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", description_edit=beyond))
+    assert len(found) == 1
+    assert found[0].startswith("pair_n_w4_l0p35/pair_n_w4_l0p35: region [")
+    assert "reaches outside the cell, which spans [-125, -125, " in found[0]
+
+
+def test_run_of_pieces_not_whole_units_fails(built, tmp_path):
+    found = problems(case(built, tmp_path, "pair_n_w4_l0p35",
+                          description_edit=lambda group: group.update(fingers=4)))
+    assert "pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has a run of 2 A pieces, not a whole number of " \
+           "4-piece units" in found

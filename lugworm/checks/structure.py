@@ -350,7 +350,7 @@ def ring_problems(cell, group, area):
 
 # order, dummies and centroids
 
-def arrange(units):
+def unit_rows(units):
     """Units in rows of overlapping y extent, rows bottom to top, units left to right."""
     rows = []
     for unit in sorted(units, key=lambda u: (u.box.bottom, u.box.left)):
@@ -359,7 +359,11 @@ def arrange(units):
             rows[-1][1].append(unit)
         else:
             rows.append([unit.box.top, [unit]])
-    return ["".join(u.letter for u in sorted(row, key=lambda u: u.box.center().x)) for _, row in rows]
+    return [sorted(row, key=lambda u: u.box.center().x) for _, row in rows]
+
+
+def arrange(units):
+    return ["".join(u.letter for u in row) for row in unit_rows(units)]
 
 
 def order_problems(group, rows):
@@ -399,6 +403,127 @@ def centroid_problems(group, units, notes):
         if dx > CENTROID_TOLERANCE or dy > CENTROID_TOLERANCE:
             problems.append(f"centroids of {a} and {b} lie {dx:.1f} nm apart in x and {dy:.1f} nm "
                             f"in y, over the {CENTROID_TOLERANCE} nm allowed")
+    return problems
+
+
+# units drawn alike
+
+ALIKE_LAYERS = {"mos": ("diff", "poly", "licon1"),
+                "res": ("diff", "poly", "polyres", "licon1"),
+                "cap": ("capm", "via3")}
+
+
+@dataclass
+class Drawn:
+    """One unit of a member: the box it is compared in and its shapes there, from the box's corner."""
+    name: str
+    window: kdb.Box
+    shapes: dict = field(default_factory=dict)
+
+    @property
+    def where(self):
+        centre = self.window.center()
+        return um(centre.x, centre.y)
+
+
+def member_units(group, rows):
+    """Runs of one member's pieces along each row, cut into units of group.fingers."""
+    found, problems, count = [], [], {}
+    for number, row in enumerate(rows, 1):
+        runs = [list(run) for _, run in itertools.groupby(row, key=lambda u: u.letter)]
+        for run in runs:
+            letter = run[0].letter
+            if letter not in group.members:
+                continue
+            if len(run) % group.fingers:
+                problems.append(f"row {number} has a run of {len(run)} {letter} pieces, not a whole "
+                                f"number of {group.fingers}-piece units")
+                continue
+            for start in range(0, len(run), group.fingers):
+                count[letter] = count.get(letter, 0) + 1
+                found.append((f"{letter}{count[letter]}", run[start:start + group.fingers], row))
+    return found, problems
+
+
+def mos_window(cell, pieces, row):
+    """From the gate left of the unit to the gate right of it, over the whole poly of its gates."""
+    place = {id(unit): index for index, unit in enumerate(row)}
+    first, last = place[id(pieces[0])], place[id(pieces[-1])]
+    gates = kdb.Region([piece.polygon for piece in pieces])
+    strip = cell.flat["diff"].interacting(gates).bbox()
+    x0 = row[first - 1].box.right if first > 0 else strip.left
+    x1 = row[last + 1].box.left if last + 1 < len(row) else strip.right
+    poly = cell.flat["poly"].interacting(gates).bbox() + gates.bbox()
+    return kdb.Box(x0, poly.bottom, x1, poly.top)
+
+
+def body_window(cell, pieces, row):
+    return cell.flat["poly"].interacting(kdb.Region([piece.polygon for piece in pieces])).bbox()
+
+
+def plate_window(cell, pieces, row):
+    return kdb.Region([piece.polygon for piece in pieces]).bbox()
+
+
+WINDOWS = {"mos": mos_window, "res": body_window, "cap": plate_window}
+
+
+def mirrors(box):
+    """The unit's own frame, and that frame mirrored left to right, top to bottom and both."""
+    width, height = box.width(), box.height()
+    return [kdb.Trans(0, False, kdb.Vector(0, 0)), kdb.Trans(2, True, kdb.Vector(width, 0)),
+            kdb.Trans(0, True, kdb.Vector(0, height)), kdb.Trans(2, False, kdb.Vector(width, height))]
+
+
+def differing_layers(reference, unit, layers):
+    """Layers on which unit differs from reference in the mirror that fits best."""
+    best = list(layers)
+    for trans in mirrors(unit.window):
+        differ = [key for key in layers
+                  if not (reference.shapes[key] ^ unit.shapes[key].transformed(trans)).is_empty()]
+        if len(differ) < len(best):
+            best = differ
+    return best
+
+
+def alike_problems(cell, group, units, notes):
+    """Every unit of every member is drawn as the others on the group's device layers.
+
+    The units fall into classes of equal drawing, and every unit outside the largest class
+    (the first one in reading order on a tie) is named with the layers on which it differs.
+    """
+    layers = ALIKE_LAYERS[group.kind]
+    found, problems = member_units(group, unit_rows(units))
+    drawn = []
+    for name, pieces, row in found:
+        window = WINDOWS[group.kind](cell, pieces, row)
+        unit = Drawn(name, window)
+        clip = kdb.Region(window)
+        for key in layers:
+            unit.shapes[key] = (cell.flat[key] & clip).moved(-window.left, -window.bottom)
+        drawn.append(unit)
+
+    classes = []
+    for unit in drawn:
+        for members in classes:
+            if not differing_layers(members[0], unit, layers):
+                members.append(unit)
+                break
+        else:
+            classes.append([unit])
+    if not classes:
+        return problems
+    largest = max(classes, key=len)
+    reference = largest[0]
+    notes.append(f"{len(drawn)} units in {len(classes)} classes of equal drawing, "
+                 f"unit {reference.name} {reference.window.width()} x {reference.window.height()} nm")
+    for members in classes:
+        if members is largest:
+            continue
+        for unit in members:
+            layers_named = " and ".join(differing_layers(reference, unit, layers))
+            problems.append(f"unit {unit.name} at {unit.where} differs from unit {reference.name} "
+                            f"on {layers_named}")
     return problems
 
 
@@ -675,6 +800,8 @@ def description_problems(group):
         problems.append(f"members {group.members!r} do not map letters to net names")
     if not isinstance(group.dummies, list) or not all(isinstance(v, str) for v in group.dummies):
         problems.append(f"dummies {group.dummies!r} is not a list of net names")
+    if isinstance(group.fingers, bool) or not isinstance(group.fingers, int) or group.fingers < 1:
+        problems.append(f"fingers {group.fingers!r} is not a whole number of pieces per unit")
     return problems
 
 
@@ -682,6 +809,10 @@ def check_group(cell, group, notes):
     problems = description_problems(group)
     if problems:
         return problems
+    outline = cell.top.bbox()
+    if not kdb.Box(*group.region).inside(outline):
+        return [f"region {group.region} reaches outside the cell, which spans "
+                f"[{outline.left}, {outline.bottom}, {outline.right}, {outline.top}]"]
     area = kdb.Region(kdb.Box(*group.region))
     problems += ring_problems(cell, group, area)
     units, found = FINDERS[group.kind](cell, group, area)
@@ -692,6 +823,7 @@ def check_group(cell, group, notes):
     notes.append(f"rows {rows}")
     problems += order_problems(group, rows)
     problems += centroid_problems(group, units, notes)
+    problems += alike_problems(cell, group, units, notes)
     for extra in EXTRA_CHECKS.get(group.kind, []):
         problems += extra(cell, group, units, notes)
     return problems

@@ -136,8 +136,13 @@ def resistor_array(folder, name="res_abba", jumper=0, marker="rpm", ring="ptap")
     return groups.write(Path(folder) / f"{name}.groups.json", name, [group])
 
 
-def capacitor_array(folder, name="cap_abba", order="-ABBA-", described=None):
-    """MiM plates in one row on a shared met3 bottom plate, each top plate labelled on met4."""
+def capacitor_array(folder, name="cap_abba", order="-ABBA-", described=None, shift=None, short=None):
+    """MiM plates in one row on a shared met3 bottom plate, each top plate labelled on met4.
+
+    Each plate has two via3 cuts side by side under its met4 pad. shift maps a plate's index
+    in the row to the (dx, dy) of its pad and cuts, and the plate at index short has only
+    its left cut.
+    """
     drawing = Drawing(name)
     nets = {"A": "ca", "B": "cb", "-": "vss"}
     x_first = 2000
@@ -146,9 +151,11 @@ def capacitor_array(folder, name="cap_abba", order="-ABBA-", described=None):
     for index, letter in enumerate(order):
         x0 = x_first + index * PLATE_PITCH
         y0 = 2000
-        xc, yc = x0 + PLATE // 2, y0 + PLATE // 2
+        dx, dy = (shift or {}).get(index, (0, 0))
+        xc, yc = x0 + PLATE // 2 + dx, y0 + PLATE // 2 + dy
         drawing.box("capm", x0, y0, x0 + PLATE, y0 + PLATE)
-        drawing.box("via3", xc - VIA3 // 2, yc - VIA3 // 2, xc + VIA3 // 2, yc + VIA3 // 2)
+        for cut in ((-VIA3,) if index == short else (-VIA3, VIA3)):
+            drawing.box("via3", xc + cut - VIA3 // 2, yc - VIA3 // 2, xc + cut + VIA3 // 2, yc + VIA3 // 2)
         drawing.box("met4", xc - PAD // 2, yc - PAD // 2, xc + PAD // 2, yc + PAD // 2)
         drawing.label("met4", nets[letter], xc, yc)
     drawing.ring("ptap", 0, 0, last + 2000, 2000 + PLATE + 2000)
