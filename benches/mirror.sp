@@ -4,11 +4,14 @@ Systematic current ratio error of the mirrors
 * voltage by a unity-gain copy of v(in), so both devices see the same bias and the ratio
 * error is that of the cell alone. Vfeed and Vsense read the input and output currents,
 * positive into the drains of n mirrors and out of the drains of p mirrors.
+* The input is swept over 2.5 to 20 uA per diode unit.
 
 .param vdd=1.5
+.param iunit=5u
 
-.param iin_n1=5u iin_n2=5u iin_n4=2u
-.param iin_p1=5u iin_p2=5u iin_p4=2u
+* diode units of each cell
+.param iin_n1={2*iunit} iin_n2={iunit} iin_n4={iunit}
+.param iin_p1={2*iunit} iin_p2={iunit} iin_p4={iunit}
 
 Vdd vdd 0 {vdd}
 
@@ -51,8 +54,6 @@ Ecopy_p4 copy_p4 0 in_p4 0 1
 Vsense_p4 out_p4 copy_p4 0
 
 .control
-op
-
 * out_units/diode_units of each cell
 let ratio_n1 = 1
 let ratio_n2 = 2
@@ -61,15 +62,32 @@ let ratio_p1 = 1
 let ratio_p2 = 2
 let ratio_p4 = 4
 
-* error in percent, in the order the mirrors are listed above
-foreach mirror n1 n2 n4 p1 p2 p4
-  let signed = 100*(i(vsense_$mirror)/(ratio_$mirror*i(vfeed_$mirror)) - 1)
-  let magnitude = abs(signed)
-  let diode = v(in_$mirror)
-  echo "mirror $mirror: diode at $&diode V"
-  echo "error_pct = $&magnitude"
-  echo "error_signed_pct = $&signed"
+* signed error of every cell at every current; error_pct is the worst magnitude of all
+let currents = vector(4)
+compose currents values 2.5e-6 5e-6 10e-6 20e-6
+let k = 0
+let worst = 0
+set worst_at = none
+foreach tag i2u5_ i5u_ i10u_ i20u_
+  let current = currents[k]
+  let current_ua = 1e6*current
+  alterparam iunit = $&current
+  reset
+  op
+  foreach mirror n1 n2 n4 p1 p2 p4
+    let signed = 100*(i(vsense_$mirror)/(ratio_$mirror*i(vfeed_$mirror)) - 1)
+    let diode = v(in_$mirror)
+    echo "mirror $mirror at $&current_ua uA per unit: diode at $&diode V"
+    echo "error_signed_pct_$tag$mirror = $&signed"
+    if abs(signed) > worst
+      let worst = abs(signed)
+      set worst_at = "$mirror at $&current_ua uA per unit"
+    end
+  end
+  let k = k + 1
 end
+echo "worst: mirror $worst_at"
+echo "error_pct = $&worst"
 .endc
 
 .end

@@ -70,16 +70,22 @@ Eb_p40 inb_p40 cm_p servo_p40 0 -0.5
 .control
 op
 
-* offset in mV, in the order the pairs are listed above
+* signed offset of every pair in mV; offset_mv is the worst magnitude of all
+let worst = 0
+set worst_at = none
 foreach pair n4 n20 n24 p4 p20 p40
   let signed = 1000*(v(ina_$pair)-v(inb_$pair))
-  let magnitude = abs(signed)
   let tail = v(tail_$pair)
   let output = v(outa_$pair)
   echo "pair $pair: tail $&tail V, outputs $&output V"
-  echo "offset_mv = $&magnitude"
-  echo "offset_signed_mv = $&signed"
+  echo "offset_signed_mv_$pair = $&signed"
+  if abs(signed) > worst
+    let worst = abs(signed)
+    set worst_at = $pair
+  end
 end
+echo "worst: pair $worst_at"
+echo "offset_mv = $&worst"
 .endc
 
 .end

@@ -18,16 +18,18 @@ XMB2_5 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 
 XMB2_6 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB2_7 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XD_nbias_13 rs vss rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_pbias_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_0 bn vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_0 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_1 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_3 bn vdd bp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_0 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_1 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_2 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_8 bp vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_2 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_3 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_pbias_9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_11 bn vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XD_rbias_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_0 rs rs_a_1 vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_1 rs_a_1 rs_a_2 vss sky130_fd_pr__res_high_po_0p35 l=8.125
@@ -53,16 +55,29 @@ XMS2_0 st bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714
 XD_pstart_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 
 * input stage
-XD_pair_0 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN1_0 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN1_1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN2_0 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN2_1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN2_2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN2_3 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN1_2 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XMN1_3 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
-XD_pair_9 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.02 as=1.02 pd=6.34 ps=6.34
+XD_pair_0 d1 vss d1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_0 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_3 d1 vss o1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_0 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_3 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_8 o1 vss d1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_2 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_3 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_11 d1 vss o1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_4 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_5 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_14 o1 vss d1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_4 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_5 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_6 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN1_7 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_19 d1 vss o1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_6 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XMN2_7 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
+XD_pair_22 o1 vss o1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.51 as=0.51 pd=3.34 ps=3.34
 XD_pload_0 s3 vdd s3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMP3_0 d1 d1 s3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMP3_1 d1 d1 s3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34

@@ -18,16 +18,18 @@ XMB2_5 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 
 XMB2_6 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB2_7 bp bn rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XD_nbias_13 rs vss rs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_pbias_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_0 bn vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_0 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_1 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_3 bn vdd bp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_0 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_1 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_2 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB4_3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_8 bp vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_2 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMB3_3 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XD_pbias_9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XD_pbias_11 bn vdd bn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XD_rbias_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_0 rs rs_a_1 vss sky130_fd_pr__res_high_po_0p35 l=8.125
 XRS_A_1 rs_a_1 rs_a_2 vss sky130_fd_pr__res_high_po_0p35 l=8.125
@@ -55,16 +57,29 @@ XD_pstart_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0714 as
 * input stage
 * The pair's n-well is on vdd: the body effect lifts the tail, which keeps the pair
 * saturated at fs, 125 C and the lowest reference.
-XD_pair_0 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP1_0 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP1_1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP2_0 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP2_1 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP2_2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP2_3 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP1_2 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XMP1_3 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
-XD_pair_9 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=1.7 as=1.7 pd=10.34 ps=10.34
+XD_pair_0 d1 vdd d1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_0 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_3 d1 vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_0 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_1 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_3 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_8 o1 vdd d1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_2 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_3 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_11 d1 vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_4 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_5 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_14 o1 vdd d1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_4 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_5 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_6 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP1_7 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_19 d1 vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_6 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XMP2_7 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
+XD_pair_22 o1 vdd o1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=0.85 as=0.85 pd=5.34 ps=5.34
 XD_nload_0 s3 vss s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMN3_0 d1 d1 s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMN3_1 d1 d1 s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34

@@ -228,3 +228,71 @@ every check in CI. Both leave a matched group whose units are no longer drawn al
        and ``tests/test_structure.py``. The ``comp_pin`` mutation itself, applied to a copy
        of the built GDS, reads ``comp_pin/nbias: unit B3 at (25.095, 14.695) um differs from
        unit B1 on licon1``.
+
+Measurements of the primitives in copies of the repository, and a random draw of eight layout
+mutations (seven caught), found five defects in the matched primitives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Every ``licon`` and ``mcon`` cut removed from the left strip of every guard ring
+       (``mirror_n_r1_l1`` kept none of its 14 ``licon`` cuts there, ``ring_n_30x20`` 2 of
+       58). The structure check, DRC, LVS, extraction and the benches all passed, though a
+       ring without contacts does not hold the substrate or well.
+     - High
+     - The structure check takes every tap of every described cell, the ring cells
+       included, as a closed ring and needs a ``licon1`` on the tap and an ``mcon`` from its
+       ``li1`` to ``met1`` at least every 1 um along each of its four sides, counted from the
+       corners.
+     - The fault ``ring_contacts_removed`` in ``signoff/primitives.toml``, caught in
+       ``signoff run signoff/primitives.toml``, and ``tests/test_structure.py``.
+   * - In the extracted ``mirror_p_r2_l0p5`` at tt the source terminals of the fingers beside
+       the row-end dummies and the diode sat 0.4 to 1.1 mV apart while the ``src`` track nodes
+       agreed within 14 uV. The error grew with current, 0.19, 0.30, 0.44 and 0.66 % at 2.5,
+       5, 10 and 20 uA, against the 0.5 % row that the bench held only at 5 uA. In the pair,
+       member A owned both row-end units.
+     - High
+     - Units are two fingers around a source of their own, with an off gate between units
+       of different members, so that no finger shares its source region. Pairs take a
+       multiple of four units per device in an order that gives each member one row end
+       (ABBABAAB for four), and the cells with two units became four units of half the width.
+       The mirror error is 0.038 % at tt, worst of all cells and currents.
+     - ``mirror_error`` in ``signoff run signoff/primitives.toml``, at 2.5, 5, 10 and 20 uA per
+       unit, with each current printed beside its figure.
+   * - Extracted ``pair_n_w24_l1`` had 11.1 fF on ``outa`` against 8.9 fF on ``outb``, 12.0
+       against 14.5 fF on the inputs, and 5.5 against 2.5 fF from the outputs to ``tail``,
+       because ``outb`` and ``ina`` ran nearest the row and the other member's stubs crossed
+       them. All six pairs showed it, and no check looked at it.
+     - Medium
+     - The output tracks and the input tracks change places at the row's centre, the net
+       that crosses on met3 is balanced by a met3 tab on the other, and the pair bench reads
+       the largest difference from the extracted netlist: 1.11 % against the project's own
+       2 % row.
+     - ``pair_capacitance_imbalance`` in ``signoff/primitives.design.toml``, and
+       ``tests/test_pair_caps.py`` for the reading.
+   * - The ``met4`` bar of group B of a MiM array drawn one pitch longer. The structure check,
+       DRC and LVS passed, and the capacitor bench failed only ``caparray_1to2_u2`` at ff and
+       sf with RC low (0.550 % against 0.5 %). The other three arrays rose from 0.02 to 0.05 %
+       to 0.11 to 0.37 % and passed.
+     - Medium
+     - The structure check takes the capacitance of each member's top-plate wiring outside
+       its plates from area and edges, as a share of its plates at the low capacitance corner,
+       and fails when members differ by more than 0.08 %. The built arrays differ by 0.009 to
+       0.024 %, and the longer bar reads 0.128 to 0.455 %.
+     - The fault ``mim_bar_longer`` in ``signoff/primitives.toml``, caught in
+       ``signoff run signoff/primitives.toml``, and ``tests/test_structure.py``, which
+       lengthens the bar in each of the four built arrays.
+   * - ``pair_offset_sigma`` and ``mirror_error_sigma`` read "30 of 30 runs gave no value",
+       because each run printed six figures under one name. The primitives notes put the pair
+       sigma at 1.3 to 1.8 times the Pelgrom estimate and blamed the current factor, which
+       the kit's models do not vary.
+     - Low
+     - Each run prints the worst magnitude once and every cell's signed figure under its own
+       name. Over 100 samples the pairs' sigma is 0.73 to 1.11 of A sqrt(2)/sqrt(WL).
+     - The stretch rows in ``signoff run signoff/primitives.toml``, and the primitives notes,
+       Mismatch.

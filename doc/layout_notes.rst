@@ -14,14 +14,32 @@ guard ring is four of them. No kit cell or PCell is read or copied.
 Matched row
 -----------
 
-The pair and the mirror share one generator (``lugworm/primitives/row.py``). The row order
-is given per gate, for example ``bulk ina ina inb inb inb inb ina ina bulk`` for the smallest
-pair, so the units are ABBA with a dummy at each end. Diffusion nets are taken down on met1
-to met2 tracks below the row and gate nets up to met2 tracks above it. Every track of a cell
-has the same length, which keeps the wiring of the two halves equal. A net that has a track
-both below and above the row (``in`` and ``src`` of the mirror) is strapped on met1 at both
-ends of the row. The pair's dummy gates go to ``bulk``, whose track ends on the guard ring at
-both sides.
+The pair and the mirror share one generator (``lugworm/primitives/row.py``). A unit is two
+fingers around its own source, with a drain on each side. No finger shares its source region
+with another unit or a dummy, so every finger of every member sees the same source contacts
+and the same current through them. Units of one member side by side share a drain, and units
+of different members are parted by one off gate (a separator, gate on ``bulk`` in the pair and
+on ``src`` in the mirror). The dummy at each row end is shorted on the drain of the unit beside
+it. The smallest pair reads, gate by gate::
+
+    bulk ina ina bulk inb inb inb inb bulk ina ina bulk inb inb bulk ina ina ina ina bulk inb inb bulk
+
+Its unit order ABBABAAB gives each member one row end and reads the same from the right with
+A and B exchanged, with the separators counted in the centroids. Such orders exist for a
+multiple of four units per member, and the generator takes the one with the fewest separators.
+The mirror keeps its diode in the middle (ODO, ODDO, OODOO).
+
+Diffusion nets go down on met1 to met2 tracks below the row and gate nets up to met2 tracks
+above it. The pair's two output tracks and two input tracks change places at the row's centre,
+so each member's stubs cross the other member's track on one half of the row. The output that
+meets the centre from the left crosses on a met3 bridge, and the other output carries a met3
+tab half the bridge's length on its own track. A tab as long as the bridge gave the other
+output twice the bridge's capacitance, because it lies over the first output's track. With the
+half tab the largest wiring difference of the six pairs is 1.1 % (primitive cells, Systematic
+errors). A
+net that has a track both below and above the row (``in`` and ``src`` of the mirror) is strapped
+on met1 at both ends of the row. Dummies and separators take their gate from the ``bulk`` or
+``src`` track, which ends on the guard ring (``bulk``) or on the straps (``src``).
 
 .. list-table:: Row geometry
    :header-rows: 1
@@ -77,7 +95,8 @@ Blocks
 
 A block places the primitives' designs at given offsets (``lugworm/blocks/assemble.py``)
 and routes every net of two or more ports in one channel, with a met4 track per net and a
-met3 spine from each port at its own x, at least 0.8 um from any other spine. Children keep
+met3 spine from each port at its own x, at least 0.8 um from any other spine and clear of
+the child's own met3 (the pairs' bridges). Children keep
 0.38 um between their boxes, 1.27 um between two n-wells and 1.2 um from a MiM array.
 Internal nets are named by a text on their track, so that the structure check can read the
 children's groups, which move with them. ``demo_ota5`` (a five-transistor OTA from a pair

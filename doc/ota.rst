@@ -259,7 +259,8 @@ Layout
 Both OTAs are assembled from the library's primitives by ``lugworm/blocks/ota.py``, each
 child in its own guard ring, and routed in one channel of 17 met4 tracks with a met3 spine
 from every child port. The NMOS rows, the resistor arrays and the Miller capacitor lie below
-the channel and the PMOS rows above it. The input pair is a common-centroid ``pair`` (ABBA),
+the channel and the PMOS rows above it. The input pair is a common-centroid ``pair`` of four
+units per device (ABBABAAB, each unit two fingers around its own source),
 the degenerated mirror legs are one ABBA row whose legs are separated by off dummies, and the
 reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulling resistor
 (RZ) are each two halves joined by a block net.
@@ -271,13 +272,13 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
      - ``ota_pin``
      - ``ota_nin``
    * - Size
-     - 103.96 x 61.16 um
-     - 110.74 x 52.85 um
+     - 145.08 x 56.16 um
+     - 141.16 x 52.86 um
    * - DRC, LVS, extraction
-     - pass, 42 devices
-     - pass, 42 devices
+     - pass, 123 devices
+     - pass, 122 devices
    * - Loop phase margin, extracted, least at tt, ss_cold and ff_hot, 1.35 to 1.65 V
-     - 59.44 deg over both sides (ff_hot, 1.65 V)
+     - 58.63 deg over both sides (ff_hot, 1.65 V)
      -
 
 Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process

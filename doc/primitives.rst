@@ -20,13 +20,17 @@ Systematic errors
      - Where
      - Limit
    * - Pair input offset (``pair.offset_mv``)
-     - 0.204 mV
+     - 0.0021 mV
      - fs_rc_high, 125 C
      - 0.5 mV
-   * - Mirror ratio error (``mirror.error_pct``)
-     - 0.386 %
-     - sf_rc_low, -40 C
+   * - Mirror ratio error (``mirror.error_pct``), 2.5 to 20 uA per unit
+     - 0.039 %
+     - ff_rc_low, -40 C
      - 0.5 %
+   * - Pair wiring capacitance difference (``pair.cap_imbalance_pct``)
+     - 1.11 %
+     - ``pair_p_w40_l2p5`` outputs, tt
+     - 2 % (own row)
    * - Resistor ratio error (``resarray.ratio_error_pct``)
      - 6e-6 %
      - sf_rc_low, 125 C
@@ -36,17 +40,32 @@ Systematic errors
      - ff_rc_low
      - 0.5 %
 
-The mirror's error is the largest share of its limit. It comes from the wiring resistance of
-the ``in`` and ``src`` nets, which carry the input current past the gates.
+The mirror bench runs each mirror at 2.5, 5, 10 and 20 uA per diode unit and prints the signed error of every cell at every current
+(``error_signed_pct_i2u5_n1`` and so on) beside the worst magnitude that the row reads.
+
+With the drain-centred units drawn before, the mirror's error grew with current, from 0.19 %
+at 2.5 uA to 0.66 % at 20 uA in ``mirror_p_r2_l0p5`` at tt (0.77 % at -40 C), and the pairs
+had up to 0.2 mV of offset. The ``src`` tracks agreed within microvolts, and the cause was
+the source contacts: a source region between two units carried two fingers' current through
+its contacts, and the one beside a row-end dummy carried one, so the fingers at the row ends
+had less source drop. Every unit now has a source region of its own between its two fingers
+(layout notes, Matched row), and at tt the worst error fell to 0.038 % and the pair offset to
+a few microvolts (``signoff sim signoff/primitives.toml mirror --corner tt`` and ``pair``).
+
+The wiring capacitance of the pairs' two halves differed by up to 31 % (outputs to the tail in
+``pair_n_w24_l1``) while all tracks ran in one order, 2.8 % with the tracks changing places at
+the row's centre, and 1.11 % with the balancing tab as well. The pair bench reads it from the extracted
+netlist (``benches/pair_caps.py``), outputs, inputs and outputs to the tail, as a share of the
+net's capacitance.
 
 Mismatch
 --------
 
-The gated figures are magnitudes, so their spread reads low when the mean is near zero. The
-spread below is taken from the signed figures (``offset_signed_mv``, ``error_signed_pct``) of
-each cell over the 30 samples of ``signoff sim signoff/primitives.toml pair --samples 30
---corner tt`` and the same for ``mirror``, at 27 C. The stretch rows of the limits read the
-magnitudes of all cells of a bench at once and are not measured.
+Each run of the pair and mirror benches prints the signed figure of every cell, and the gated
+figure once, the worst magnitude of all cells (and currents), whose sigma the stretch rows
+print. The spread below is taken from the signed figures of each cell over the 100 samples
+(seeds 1 to 100) of ``signoff sim signoff/primitives.toml pair --samples 100 --corner tt`` and
+the same for ``mirror``, at 27 C and, for the mirrors, 5 uA per diode unit.
 
 .. list-table::
    :header-rows: 1
@@ -54,44 +73,58 @@ magnitudes of all cells of a bench at once and are not measured.
    * - Cell
      - Mean
      - Sigma
+     - Sigma over A sqrt(2)/sqrt(WL)
    * - pair_n_w4_l0p35
-     - -1.46 mV
-     - 8.29 mV
+     - -0.22 mV
+     - 6.11 mV
+     - 0.93
    * - pair_n_w20_l0p35
-     - +0.29 mV
-     - 3.09 mV
+     - -0.39 mV
+     - 3.27 mV
+     - 1.11
    * - pair_n_w24_l1
-     - -0.70 mV
-     - 1.51 mV
+     - +0.07 mV
+     - 1.41 mV
+     - 0.89
    * - pair_p_w4_l0p35
-     - -3.67 mV
-     - 12.27 mV
+     - -0.45 mV
+     - 9.53 mV
+     - 0.73
    * - pair_p_w20_l0p35
-     - -0.48 mV
-     - 5.57 mV
+     - +0.06 mV
+     - 5.09 mV
+     - 0.87
    * - pair_p_w40_l2p5
-     - +0.11 mV
-     - 1.46 mV
+     - +0.20 mV
+     - 1.30 mV
+     - 0.84
    * - mirror_n_r1_l1
-     - -1.24 %
-     - 5.42 %
+     - -0.57 %
+     - 4.82 %
+     - –
    * - mirror_n_r2_l0p5
-     - -2.59 %
-     - 9.64 %
+     - -1.32 %
+     - 8.50 %
+     - –
    * - mirror_n_r4_l2
-     - -0.05 %
-     - 3.74 %
+     - +0.41 %
+     - 2.77 %
+     - –
    * - mirror_p_r1_l1
-     - -0.68 %
-     - 6.10 %
+     - +0.04 %
+     - 3.70 %
+     - –
    * - mirror_p_r2_l0p5
-     - +0.79 %
-     - 7.87 %
+     - -0.97 %
+     - 7.28 %
+     - –
    * - mirror_p_r4_l2
-     - +1.25 %
-     - 3.50 %
+     - -0.14 %
+     - 1.75 %
+     - –
 
-With 30 samples a sigma is known to about 13 %. Every mean but one lies within two standard
-errors of zero, and that of pair_n_w24_l1 lies 2.5 standard errors off. The pair sigmas are
-1.3 to 1.8 times the threshold-only Pelgrom estimate from the plan's constants, because the
-kit's mismatch model also varies the current factor.
+A is the kit's threshold mismatch (5.5 mV um for ``nfet_01v8_lvt``, 10.9 mV um for
+``pfet_01v8_lvt``), and sqrt(2) makes it a difference of two devices of W L each. The kit's
+models of these two devices vary only the threshold under mismatch (``delvto`` in
+``models_fet.spice``), so no current-factor term is missing. With 100 samples a sigma is known
+to about 7 %, and the pairs lie at 0.73 to 1.11 of the estimate.

@@ -4,18 +4,20 @@ Structure check
 RC extraction cannot see a missing guard ring or dummy, and the kit has no gradient model,
 so a pair drawn AABB simulates exactly like ABBA. A cell without MOS is extracted without
 resistance, so an extra length of ``li1`` in one branch of a resistor array is not seen either.
-The structure check reads each GDS with ``klayout.db`` together with the description of its
-matched groups that the generator writes beside it, and fails when the drawing and the
-description disagree or when a group is not matched by construction::
+A guard ring holds the substrate or well only through its contacts, and a ring without them is
+still a closed ring. The structure check reads each GDS with ``klayout.db`` together with the
+description of its matched groups that the generator writes beside it, and fails when the
+drawing and the description disagree, when a group is not matched by construction or when a
+ring is not contacted all round::
 
     python -m lugworm.checks.structure [--gds-folder build/gds] [-v] [CELL.groups.json ...]
 
 With no description named, every ``*.groups.json`` in the GDS folder is checked. Without
 ``--gds-folder`` the GDS is looked for beside its description. Each problem is printed as
-``CELL/GROUP: message`` (or ``CELL: message`` for a file that cannot be read), and the last line
-is ``structure: N groups, K problems``. The exit status is 0 only when K is 0, and a missing or
-unreadable GDS or description counts as a problem. ``-v`` also prints the unit rows, the
-centroid distances and the branch resistances of every group.
+``CELL/GROUP: message`` (or ``CELL: message`` for a ring or a file that cannot be read), and the
+last line is ``structure: N groups, R rings, K problems``. The exit status is 0 only when K is 0,
+and a missing or unreadable GDS or description counts as a problem. ``-v`` also prints the unit
+rows, the centroid distances, the branch resistances and the top-plate wiring of every group.
 
 Description
 -----------
@@ -66,11 +68,26 @@ Ring
    inside ``nwell``. A ring with a gap of any width, or one that changes type part of the way
    round, fails.
 
+Ring contacts
+   Every tap shape of every described cell must be a closed ring, a rectangle around one
+   rectangular hole, whether a group names it or not. The ring cells (``ring_p_*`` and
+   ``ring_n_*``), whose descriptions name no group, are checked this way. Each ring is cut
+   into four sides, the bottom and top sides running its whole width and the left and right
+   sides running between the corners. Along each side, from the end of one corner to the
+   start of the other, no stretch longer than 1 um may lack a ``licon1`` cut lying wholly on
+   the tap under ``li1``, and none may lack an ``mcon`` on the ring's net under ``met1``. Cuts
+   in the corners count for no side, because the generator draws the corner cuts with the
+   bottom and top strips and leaves them out of the left and right ones. Over half of 1 um, the
+   340 nm strip of an N-tap ring (120 ohm/sq) adds 176 ohm, less than the 185 ohm of one of its
+   cuts. A P-tap ring (197 ohm/sq and 585 ohm a cut) has more room, and ``li1`` adds 38 ohm
+   in series with the tap cuts. The built rings leave at most 0.295 um. A ring is named by its
+   lower left corner, as in the line of the ``ring_contacts_removed`` fault below.
+
 Units
-   MOS units are gates (``poly`` over ``diff``) in the region. A gate belongs to member X when
-   the diffusion on either side of it is on X's net, whatever its own gate net, so a dummy must
-   lie between diffusions that are on no member net and have its gate on a dummy net. Rows
-   must run along x. Resistor units are bodies, poly under ``poly.res`` (66/13), with ``rpm``
+   MOS units are gates (``poly`` over ``diff``) in the region. A gate on a dummy net is a dummy
+   or a separator, whatever lies beside it. Any other gate belongs to member X when the
+   diffusion on either side of it is on X's net, whatever its own gate net. Rows must run
+   along x. Resistor units are bodies, poly under ``poly.res`` (66/13), with ``rpm``
    (86/20) for ``res_high_po`` or ``urpm`` (79/20) for ``res_xhigh_po``. A branch starts at
    its member's labelled net and takes in every body on it and on the unlabelled nets beyond,
    up to the labelled net where it ends. A body that no branch reaches is a dummy when one of
@@ -156,13 +173,102 @@ As a check of the method, the synthetic array of the tests has one branch strap 
 680 nm of the 300 nm wide ``met1`` strap it replaces, 69.52 ohm, and the check reads a
 difference of 69.52 ohm between the two layouts.
 
+Top-plate wiring
+   For ``cap`` groups, the wiring of each member's top-plate nets outside its plates (the
+   ``met4`` trunks and bar, and any ``met3`` or ``met5`` on those nets) is taken as capacitance
+   to the nearest conductor of another net below it, or to the substrate, from its area and
+   the length of its edges. Its share of the member's plate capacitance may differ between
+   members by at most 0.08 %. The bench drives each group with every other port at AC ground,
+   so the ratio error it reads follows the difference of these shares. The limit is half of
+   the arrays' 0.5 % ratio limit, the other half being left for plate gradients, which the kit
+   does not model, divided by 3. That factor is the most by which Magic's extraction
+   (``signoff extract``) exceeds the capacitance taken here on the same nets, which was 1.8 to
+   3.0 times on the four built arrays. A top-plate net that also runs on ``li1``, ``met1`` or
+   ``met2`` fails, and so does a member with no plate on its net, because its wiring cannot be
+   taken.
+
+The plates are taken at the low capacitance corner of the kit's MiM model, 1.778 fF/um\ :sup:`2`
+and 0.03 fF/um of edge, where the wiring weighs most against them. The wiring values are the
+typical ones of the kit's Magic technology file, extract section, as area (aF/um\ :sup:`2`) and
+edge (aF/um) capacitance to the conductor below. Magic also adds coupling to neighbouring wires
+and to layers above, which the check leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Over ``met4``
+     - Over ``met3``
+     - Over ``met2``
+     - Over ``met1``
+     - Over ``li1``
+     - Over the substrate
+   * - ``met3``
+     -
+     -
+     - 86.19 and 69.85
+     - 34.54 and 54.81
+     - 20.79 and 46.71
+     - 12.37 and 40.99
+   * - ``met4``
+     -
+     - 84.03 and 70.52
+     - 20.33 and 46.38
+     - 15.03 and 42.56
+     - 11.67 and 39.71
+     - 8.42 and 36.68
+   * - ``met5``
+     - 68.33 and 82.82
+     - 19.63 and 54.15
+     - 11.34 and 45.59
+     - 9.48 and 43.19
+     - 8.03 and 41.15
+     - 6.32 and 38.85
+
+The four built arrays read as follows, and the ``mim_bar_longer`` fault below, which draws the
+bar of group B one pitch longer, fails each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - A
+     - B
+     - Spread
+     - Spread with the B bar one pitch longer
+   * - ``caparray_1to2_u2``
+     - 5.6560 %
+     - 5.6469 %
+     - 0.0091 %
+     - 0.4553 %
+   * - ``caparray_1to4_u4``
+     - 3.0799 %
+     - 3.0661 %
+     - 0.0138 %
+     - 0.1277 %
+   * - ``caparray_2x2_u8``
+     - 2.6619 %
+     - 2.6375 %
+     - 0.0244 %
+     - 0.2765 %
+   * - ``caparray_2x8_u4``
+     - 2.0671 %
+     - 2.0429 %
+     - 0.0242 %
+     - 0.1416 %
+
+As a check of the method, the synthetic array of the tests has the bar of B drawn 1 um longer.
+A hand calculation gives 0.4 x 8.42 + 2 x 36.68 aF for 1 um of the 400 nm bar over the
+substrate, 76.73 aF, and the check reads the same difference between the two layouts.
+
 Tests and faults
 ----------------
 
-``tests/test_structure.py`` runs the check on a pair and a mirror of each flavour from the
-generators and on edited copies of them, and on small resistor and capacitor arrays drawn by
-``tests/cases/structure/synthetic.py``. Six planted faults in ``tests/faults/`` must fail it,
-each a ``[[fault]]`` entry of ``signoff/primitives.toml``.
+``tests/test_structure.py`` runs the check on a pair and a mirror of each flavour and two ring
+cells from the generators and on edited copies of them, on the four MiM arrays of the library
+with one bar a pitch longer, and on small resistor and capacitor arrays and a lone ring drawn
+by ``tests/cases/structure/synthetic.py``. Eight planted faults in ``tests/faults/`` must fail
+it, each a ``[[fault]]`` entry of ``signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -188,14 +294,24 @@ each a ``[[fault]]`` entry of ``signoff/primitives.toml``.
    * - ``via3_removed.patch``
      - one B plate of ``caparray_1to2_u2`` (row 1, column 3) has two ``via3`` cuts instead of four
      - ``caparray_1to2_u2/caparray_1to2_u2: unit B2 at (12.040, 6.940) um differs from unit B1 on via3``
+   * - ``ring_contacts_removed.patch``
+     - the left strip of every ring loses all of its ``licon1`` and ``mcon`` cuts
+     - ``ring_n_30x20: ntap ring at (0.000, 0.000) um, left side: 19.320 um without licon1 on the tap, over the 1.000 um allowed``
+   * - ``mim_bar_longer.patch``
+     - the ``met4`` bar of group B of every MiM array is one pitch longer, half a pitch past each end
+     - ``caparray_1to2_u2/caparray_1to2_u2: top-plate wiring spread 0.4553% over the 0.08% allowed``
 
 Limits
 ------
 
 The check judges the drawing against its description and the rules above, not the electrical
 effect of a layout. Units are compared on their device layers only, and dummies are not
-compared with units. A ring is not required to be contacted or tied to a net. Gates must be
-straight across a horizontal row of diffusion. A resistor branch runs between labelled nets,
-so an internal node that carries a label ends the branch there. The resistances are those of
-the typical corner, and current spreading in wide pads is only approximated by the
-rectangles, which is enough to compare branches drawn alike.
+compared with units. A ring must be contacted along every side but is not required to be tied
+to a particular net, and a cell with no tap at all needs no ring unless a group names one. A
+tap strip that is not part of a closed ring fails, so a cell that needs one would need a rule
+of its own. Gates must be straight across a horizontal row of diffusion. A resistor branch
+runs between labelled nets, so an internal node that carries a label ends the branch there.
+The resistances are those of the typical corner, and current spreading in wide pads is only
+approximated by the rectangles, which is enough to compare branches drawn alike. The top-plate
+capacitance leaves out the coupling between neighbouring wires, which the factor of 3 in its
+limit allows for.

@@ -1,12 +1,12 @@
 """Parameter sets of the primitive cells that are built and signed off."""
 
-# pair: units per device (even), each unit two fingers of width w around a shared drain
+# pair: units per device (a multiple of 4), each unit two fingers of width w around its own source
 # mirror: diode units at the centre, output units split evenly to both sides
 PAIRS = {
-    "pair_n_w4_l0p35": dict(flavour="n", w=1.0, l=0.35, units=2),
+    "pair_n_w4_l0p35": dict(flavour="n", w=0.5, l=0.35, units=4),
     "pair_n_w20_l0p35": dict(flavour="n", w=2.5, l=0.35, units=4),
-    "pair_n_w24_l1": dict(flavour="n", w=2.0, l=1.0, units=6),
-    "pair_p_w4_l0p35": dict(flavour="p", w=1.0, l=0.35, units=2),
+    "pair_n_w24_l1": dict(flavour="n", w=3.0, l=1.0, units=4),
+    "pair_p_w4_l0p35": dict(flavour="p", w=0.5, l=0.35, units=4),
     "pair_p_w20_l0p35": dict(flavour="p", w=2.5, l=0.35, units=4),
     "pair_p_w40_l2p5": dict(flavour="p", w=5.0, l=2.5, units=4),
 }

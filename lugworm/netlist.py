@@ -6,6 +6,7 @@ from pathlib import Path
 
 from lugworm import netlist_cap, netlist_res
 from lugworm.cells import CAPARRAYS, MIRRORS, PAIRS, PORTS, RESARRAYS, RINGS
+from lugworm.primitives import mirror, pair
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
 MIN_LENGTH_UM = 0.35
@@ -13,11 +14,12 @@ MIN_WIDTH_UM = 0.42
 
 SIZES = {"pair": ("units",), "mirror": ("diode_units", "out_units")}
 
-# drain, gate, source of each device
+# drain, gate, source of each unit's fingers, and the gate of dummies and separators
 DEVICES = {
-    "pair": {"A": ("outa", "ina", "tail"), "B": ("outb", "inb", "tail"), "DUMMY": ("tail", "bulk", "tail")},
-    "mirror": {"D": ("in", "in", "src"), "O": ("out", "in", "src"), "DUMMY": ("src", "src", "src")},
+    "pair": {"A": ("outa", "ina", "tail"), "B": ("outb", "inb", "tail")},
+    "mirror": {"D": ("in", "in", "src"), "O": ("out", "in", "src")},
 }
+OFF = {"pair": "bulk", "mirror": "src"}
 
 
 def check_parameters(name, kind, params):
@@ -51,22 +53,30 @@ def check_parameters(name, kind, params):
         if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
             raise ValueError(f"{name}: {key}={value!r} must be a positive whole number")
 
-    # Both counts must be even because pairs are placed in ABBA groups and a mirror splits its
-    # output units around the diode.
-    if kind == "pair" and params["units"] % 2:
-        raise ValueError(f"{name}: units={params['units']} must be even for the ABBA pattern")
-    if kind == "mirror" and params["out_units"] % 2:
-        raise ValueError(f"{name}: out_units={params['out_units']} must be even to split around the diode")
+    try:
+        order(kind, params)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
+
+
+def order(kind, params):
+    if kind == "pair":
+        return pair.pattern(params["units"])
+    return mirror.pattern(params["diode_units"], params["out_units"])
 
 
 def row(kind, params):
-    """Device letter of every finger, left to right, dummies included."""
-    if kind == "pair":
-        units = "ABBA" * (params["units"] // 2)
-    else:
-        side = "O" * (params["out_units"] // 2)
-        units = side + "D" * params["diode_units"] + side
-    return ["DUMMY", *(letter for letter in units for _ in range(2)), "DUMMY"]
+    """Drain, gate and source of every finger, left to right, dummies and separators included."""
+    units = order(kind, params)
+    drain = {letter: device[0] for letter, device in DEVICES[kind].items()}
+    off = OFF[kind]
+    devices = [("DUMMY", (drain[units[0]], off, drain[units[0]]))]
+    for index, letter in enumerate(units):
+        if index and letter != units[index - 1]:
+            devices.append(("SEP", (drain[units[index - 1]], off, drain[letter])))
+        devices += [(letter, DEVICES[kind][letter])] * 2
+    devices.append(("DUMMY", (drain[units[-1]], off, drain[units[-1]])))
+    return devices
 
 
 def number(value):
@@ -85,10 +95,9 @@ def write_schematic(name, kind, params):
     ]
 
     # one instance per finger, in row order
-    for letter in row(kind, params):
+    for letter, (drain, gate, source) in row(kind, params):
         index = counts.get(letter, 0)
         counts[letter] = index + 1
-        drain, gate, source = DEVICES[kind][letter]
         lines.append(f"X{letter}{index} {drain} {gate} {source} bulk {model} {sizes}")
 
     lines.append(f".ends {name}")

@@ -18,7 +18,7 @@ PORTS = ["inp", "inm", "outa", "outb", "ibias", "vss"]
 
 
 def small_pair():
-    return pair.layout("t_pair", "n", 1.0, 0.35, 2)
+    return pair.layout("t_pair", "n", 0.5, 0.35, 4)
 
 
 def small_tail(flavour="n", name="t_tail"):
@@ -156,14 +156,14 @@ def test_two_spines_at_one_x_are_refused(offset):
     children = side_by_side(A.SPACE)
     x = spine_x(children, "pair.tail")
     with pytest.raises(A.AssemblyError, match="two spines at one x"):
-        A.assemble("t", children, PORTS, spines={"pair.tail": x, "pair.bulk": x + offset})
+        A.assemble("t", children, PORTS, spines={"pair.tail": x, "pair.bulk": x - offset})
 
 
 def test_spines_one_pitch_apart_build():
     children = side_by_side(A.SPACE)
     x = spine_x(children, "pair.tail")
-    design = A.assemble("t", children, PORTS, spines={"pair.tail": x, "pair.bulk": x + A.SPINE_PITCH})
-    assert design.params["spines"]["pair.bulk"] - design.params["spines"]["pair.tail"] == A.SPINE_PITCH
+    design = A.assemble("t", children, PORTS, spines={"pair.tail": x, "pair.bulk": x - A.SPINE_PITCH})
+    assert design.params["spines"]["pair.tail"] - design.params["spines"]["pair.bulk"] == A.SPINE_PITCH
 
 
 def test_spine_off_its_port_is_refused():
@@ -328,3 +328,17 @@ def test_demo_builds_with_its_ports_and_groups():
     design = demo_ota5.layout()
     assert {group.name for group in design.params["groups"]} == {"tail", "pair", "load"}
     assert set(design.params["tracks"]) == set(demo_ota5.ORDER)
+
+
+def test_spines_keep_clear_of_a_childs_met3():
+    met3 = kdb.Region(kdb.Box(4000, 0, 5000, 9000))
+    reach = A.SPINE // 2 + A.METAL_SPACE["met3"]
+    assert A.clear_of([(0, 10000)], met3) == [(0, 4000 - reach), (5000 + reach, 10000)]
+    assert A.clear_of([(0, 4000 - reach)], met3) == [(0, 4000 - reach)]
+
+
+def test_spine_over_a_pairs_bridge_is_refused():
+    children = side_by_side(A.SPACE)
+    bridge = next(box for box in A.read_child(children[1]).metal["met3"].each()).bbox()
+    with pytest.raises(A.AssemblyError, match="does not land on its met2"):
+        A.assemble("t", children, PORTS, spines={"pair.tail": A.snap_down(bridge.center().x)})

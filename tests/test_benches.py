@@ -45,14 +45,19 @@ def with_known_offset(text, tag, volts):
     return text.replace("\n.control", f"\nVknown_{tag} gate_{tag} ina_{tag} {volts}\n.control", 1)
 
 
-def with_known_error(text, tag, amperes):
-    """Add a known current to the output that Vsense reads, on top of the drain current."""
+def with_known_error(text, tag, share):
+    """Add a current of share times the expected output to the output that Vsense reads."""
+    amperes = f"{{{share}*ratio_{tag}*iin_{tag}}}"
     if tag.startswith("n"):
         extra = f"Iknown_{tag} out_{tag} 0 {amperes}"
     else:
         extra = f"Iknown_{tag} vdd out_{tag} {amperes}"
     assert re.search(rf"(?m)^X{tag} in_{tag} out_{tag} ", text), f"mirror {tag} not found in the bench"
-    return text.replace("\n.control", f"\n{extra}\n.control", 1)
+    return text.replace("\n.control", f"\n.param ratio_{tag}={RATIOS[tag]}\n{extra}\n.control", 1)
+
+
+RATIOS = {"n1": 1, "n2": 2, "n4": 4, "p1": 1, "p2": 2, "p4": 4}
+CURRENTS = ["i2u5", "i5u", "i10u", "i20u"]
 
 
 def test_bench_cells_match_the_library():
@@ -63,50 +68,47 @@ def test_bench_cells_match_the_library():
     assert sorted(re.findall(r"(?m)^X\w+ .* (pair_\w+)$", pair)) == sorted(PAIRS)
     assert sorted(re.findall(r"(?m)^X\w+ .* (mirror_\w+)$", mirror)) == sorted(MIRRORS)
 
-    # the control section's ratios must follow the cells
+    # the control section's ratios and the input currents must follow the cells
     ratios = dict(re.findall(r"(?m)^let ratio_(\w+) = (\S+)$", mirror))
+    inputs = dict(re.findall(r"iin_(\w+)=\{(\d*)\*?iunit\}", mirror))
     for tag, name in zip(MIRROR_TAGS, re.findall(r"(?m)^X\w+ .* (mirror_\w+)$", mirror)):
         params = MIRRORS[name]
-        assert float(ratios[tag]) == params["out_units"] / params["diode_units"], name
+        assert float(ratios[tag]) == params["out_units"] / params["diode_units"] == RATIOS[tag], name
+        assert int(inputs[tag] or 1) == params["diode_units"], name
 
 
-@pytest.mark.parametrize("volts", ["1m", "-1m"])
-def test_pair_reads_known_offset(tmp_path, volts):
+@pytest.mark.parametrize("first, second", [("1m", "2m"), ("-2m", "1m")])
+def test_pair_reads_known_offset(tmp_path, first, second):
     text = (ROOT / "benches/pair.sp").read_text()
-    for tag in ("n4", "p4"):
-        text = with_known_offset(text, tag, volts)
+    text = with_known_offset(text, "n4", first)
+    text = with_known_offset(text, "p40", second)
     found = figures(simulate(runnable(text, tmp_path), tmp_path))
-
-    assert len(found["offset_mv"]) == len(found["offset_signed_mv"]) == len(PAIR_TAGS)
-    read = dict(zip(PAIR_TAGS, zip(found["offset_mv"], found["offset_signed_mv"])))
 
     # A source that lifts the ina pin by 1 mV is balanced by v(ina)-v(inb) = -1 mV.
-    expected = -1.0 if volts == "1m" else 1.0
-    for tag in ("n4", "p4"):
-        magnitude, signed = read[tag]
-        assert magnitude == pytest.approx(1.0, rel=0.05), tag
-        assert signed == pytest.approx(expected, rel=0.05), tag
-    for tag in ("n20", "n24", "p20", "p40"):
-        assert abs(read[tag][1]) < 1e-3, tag
+    expected = {"n4": -float(first[:-1]), "p40": -float(second[:-1])}
+    assert len(found["offset_mv"]) == 1
+    assert found["offset_mv"][0] == pytest.approx(2.0, rel=0.05)
+    for tag in PAIR_TAGS:
+        signed = found[f"offset_signed_mv_{tag}"]
+        assert len(signed) == 1
+        assert signed[0] == pytest.approx(expected.get(tag, 0.0), abs=0.05), tag
 
 
-@pytest.mark.parametrize("share", [0.01, -0.01])
-def test_mirror_reads_known_error(tmp_path, share):
+@pytest.mark.parametrize("first, second", [(0.01, -0.02), (-0.02, 0.01)])
+def test_mirror_reads_known_error(tmp_path, first, second):
     text = (ROOT / "benches/mirror.sp").read_text()
-    params = dict(re.findall(r"(\w+)=(\d+)u", text))
-    for tag, ratio in (("n2", 2), ("p4", 4)):
-        text = with_known_error(text, tag, f"{share * ratio * int(params['iin_' + tag])}u")
+    text = with_known_error(text, "n2", first)
+    text = with_known_error(text, "p4", second)
     found = figures(simulate(runnable(text, tmp_path), tmp_path))
 
-    assert len(found["error_pct"]) == len(found["error_signed_pct"]) == len(MIRROR_TAGS)
-    read = dict(zip(MIRROR_TAGS, zip(found["error_pct"], found["error_signed_pct"])))
-
-    for tag in ("n2", "p4"):
-        magnitude, signed = read[tag]
-        assert magnitude == pytest.approx(1.0, rel=0.05), tag
-        assert signed == pytest.approx(100 * share, rel=0.05), tag
-    for tag in ("n1", "n4", "p1", "p2"):
-        assert abs(read[tag][1]) < 1e-3, tag
+    expected = {"n2": 100 * first, "p4": 100 * second}
+    assert len(found["error_pct"]) == 1
+    assert found["error_pct"][0] == pytest.approx(2.0, rel=0.05)
+    for current in CURRENTS:
+        for tag in MIRROR_TAGS:
+            signed = found[f"error_signed_pct_{current}_{tag}"]
+            assert len(signed) == 1
+            assert signed[0] == pytest.approx(expected.get(tag, 0.0), abs=0.05), (current, tag)
 
 
 def test_figures_refuse_garbled_values():

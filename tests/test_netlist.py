@@ -7,7 +7,7 @@ import pytest
 from lugworm import netlist
 from lugworm.cells import CAPARRAYS, MIRRORS, PAIRS, PORTS, RESARRAYS, RINGS
 
-PAIR = dict(flavour="n", w=1.0, l=0.35, units=2)
+PAIR = dict(flavour="n", w=1.0, l=0.35, units=4)
 MIRROR = dict(flavour="p", w=1.0, l=1.0, diode_units=1, out_units=2)
 
 
@@ -21,11 +21,11 @@ def instances(text):
     ("pair", PAIR, {"w": 0.41}, "below the 0.42 um minimum"),
     ("mirror", MIRROR, {"l": 0.349}, "below the 0.35 um minimum"),
     ("mirror", MIRROR, {"w": 0.419}, "below the 0.42 um minimum"),
-    ("pair", PAIR, {"units": 3}, "must be even"),
-    ("pair", PAIR, {"units": 1}, "must be even"),
+    ("pair", PAIR, {"units": 2}, "multiple of 4"),
+    ("pair", PAIR, {"units": 6}, "multiple of 4"),
     ("mirror", MIRROR, {"out_units": 3}, "must be even"),
     ("pair", PAIR, {"units": 0}, "positive whole number"),
-    ("pair", PAIR, {"units": -2}, "positive whole number"),
+    ("pair", PAIR, {"units": -4}, "positive whole number"),
     ("mirror", MIRROR, {"diode_units": 0}, "positive whole number"),
     ("mirror", MIRROR, {"out_units": -2}, "positive whole number"),
     ("pair", PAIR, {"w": 0}, "positive number"),
@@ -73,17 +73,21 @@ def test_pair_fingers_and_dummies():
     assert lines[-1] == ".ends pair_n_w20_l0p35"
     assert "m=" not in text
 
-    # units=4: ABBA ABBA, two fingers a unit, one dummy at each end
+    # units=4: ABBABAAB, two fingers a unit, a separator at each change, a dummy at each end
     found = instances(text)
-    assert len(found) == 2 * 4 * 2 + 2
+    assert len(found) == 2 * 4 * 2 + 5 + 2
     assert [re.sub(r"\d+$", "", name) for name, *_ in found] == (
-        ["XDUMMY"] + ["X" + letter for letter in "AABBBBAAAABBBBAA"] + ["XDUMMY"])
-    nets = {re.sub(r"\d+$", "", name): tuple(rest[:4]) for name, *rest in found}
-    assert nets == {"XA": ("outa", "ina", "tail", "bulk"), "XB": ("outb", "inb", "tail", "bulk"),
-                    "XDUMMY": ("tail", "bulk", "tail", "bulk")}
+        ["XDUMMY", "XA", "XA", "XSEP", "XB", "XB", "XB", "XB", "XSEP", "XA", "XA", "XSEP", "XB", "XB",
+         "XSEP", "XA", "XA", "XA", "XA", "XSEP", "XB", "XB", "XDUMMY"])
+    nets = {}
+    for name, *rest in found:
+        nets.setdefault(re.sub(r"\d+$", "", name), set()).add(tuple(rest[:4]))
+    assert nets == {"XA": {("outa", "ina", "tail", "bulk")}, "XB": {("outb", "inb", "tail", "bulk")},
+                    "XSEP": {("outa", "bulk", "outb", "bulk"), ("outb", "bulk", "outa", "bulk")},
+                    "XDUMMY": {("outa", "bulk", "outa", "bulk"), ("outb", "bulk", "outb", "bulk")}}
     assert {tuple(rest[4:]) for _, *rest in found} == {("sky130_fd_pr__nfet_01v8_lvt", "w=2.5 l=0.35")}
 
-    # common centroid of A and B
+    # common centroid of A and B, separators counted
     positions = {letter: [i for i, (name, *_) in enumerate(found) if name.startswith("X" + letter)] for letter in "AB"}
     assert sum(positions["A"]) / 8 == sum(positions["B"]) / 8
 
@@ -95,12 +99,15 @@ def test_mirror_fingers_and_dummies():
 
     # diode_units=1 at the centre, out_units=4 split 2 and 2
     found = instances(text)
-    assert len(found) == 2 * (1 + 4) + 2
+    assert len(found) == 2 * (1 + 4) + 2 + 2
     assert [re.sub(r"\d+$", "", name) for name, *_ in found] == (
-        ["XDUMMY"] + ["XO"] * 4 + ["XD"] * 2 + ["XO"] * 4 + ["XDUMMY"])
-    nets = {re.sub(r"\d+$", "", name): tuple(rest[:4]) for name, *rest in found}
-    assert nets == {"XD": ("in", "in", "src", "bulk"), "XO": ("out", "in", "src", "bulk"),
-                    "XDUMMY": ("src", "src", "src", "bulk")}
+        ["XDUMMY"] + ["XO"] * 4 + ["XSEP"] + ["XD"] * 2 + ["XSEP"] + ["XO"] * 4 + ["XDUMMY"])
+    nets = {}
+    for name, *rest in found:
+        nets.setdefault(re.sub(r"\d+$", "", name), set()).add(tuple(rest[:4]))
+    assert nets == {"XD": {("in", "in", "src", "bulk")}, "XO": {("out", "in", "src", "bulk")},
+                    "XSEP": {("out", "src", "in", "bulk"), ("in", "src", "out", "bulk")},
+                    "XDUMMY": {("out", "src", "out", "bulk")}}
     assert {tuple(rest[4:]) for _, *rest in found} == {("sky130_fd_pr__pfet_01v8_lvt", "w=2 l=2")}
     assert len({name for name, *_ in found}) == len(found)
 

@@ -3,6 +3,7 @@ from laygo2.object.database import Design
 
 from lugworm import cells
 from lugworm.primitives import mirror, pair, rings
+from lugworm.primitives.row import build_row
 from lugworm.tech import KitError, read_layers
 from lugworm.tech.templates import MosRow
 
@@ -10,12 +11,13 @@ from lugworm.tech.templates import MosRow
 # gate length at the limit
 def test_length_just_under_limit_fails():
     with pytest.raises(ValueError, match="L = 340"):
-        pair.layout("bad", "n", 1.0, 0.34, 2)
+        pair.layout("bad", "n", 1.0, 0.34, 4)
 
 
 def test_length_at_limit_builds():
-    design = pair.layout("good", "n", 1.0, 0.35, 2)
-    assert design.params["gates"] == 2 * 2 * 2 + 2
+    design = pair.layout("good", "n", 1.0, 0.35, 4)
+    # ABBABAAB: 16 fingers, a separator at each of 5 changes, 2 dummies
+    assert design.params["gates"] == 16 + 5 + 2
 
 
 def test_width_just_under_limit_fails():
@@ -28,16 +30,21 @@ def test_width_at_limit_builds():
 
 
 # unit counts and sizes
-@pytest.mark.parametrize("units", [0, 1, 3, -2])
-def test_pair_needs_even_units(units):
-    with pytest.raises(ValueError, match="even unit count"):
+@pytest.mark.parametrize("units", [0, 1, 2, 3, 6, -4])
+def test_pair_needs_a_multiple_of_four_units(units):
+    with pytest.raises(ValueError, match="multiple of 4 units"):
         pair.layout("bad", "n", 1.0, 0.35, units)
+
+
+def test_pair_over_the_searched_units_fails():
+    with pytest.raises(ValueError, match="over the 16"):
+        pair.pattern(20)
 
 
 @pytest.mark.parametrize("w, l", [(-1.0, 0.35), (1.0, -0.35), (0, 0.35)])
 def test_negative_or_zero_size_fails(w, l):
     with pytest.raises(ValueError):
-        pair.layout("bad", "p", w, l, 2)
+        pair.layout("bad", "p", w, l, 4)
 
 
 @pytest.mark.parametrize("diode, out", [(0, 2), (1, 3), (1, 0)])
@@ -48,16 +55,27 @@ def test_mirror_unit_counts(diode, out):
 
 def test_unknown_flavour_fails():
     with pytest.raises(ValueError, match="flavour"):
-        pair.layout("bad", "x", 1.0, 0.35, 2)
+        pair.layout("bad", "x", 1.0, 0.35, 4)
 
 
 # placement patterns
-def test_pair_pattern_is_common_centroid():
-    order = pair.pattern(6)
-    assert order == "ABBAABBAABBA"
-    for unit in "AB":
-        places = [index for index, name in enumerate(order) if name == unit]
-        assert sum(places) / len(places) == (len(order) - 1) / 2
+@pytest.mark.parametrize("units", [4, 8, 12])
+def test_pair_pattern_is_common_centroid_with_one_end_each(units):
+    order = pair.pattern(units)
+    assert order[0] == "A" and order[-1] == "B"
+    assert order[::-1].translate(str.maketrans("AB", "BA")) == order
+
+    # unit centres in gate pitches, one separator at each change of member
+    x, centres = 0, {"A": [], "B": []}
+    for index, unit in enumerate(order):
+        x += index > 0 and unit != order[index - 1]
+        centres[unit].append(x + 1)
+        x += 2
+    assert sum(centres["A"]) == sum(centres["B"])
+
+
+def test_pair_pattern_of_four():
+    assert pair.pattern(4) == "ABBABAAB"
 
 
 def test_mirror_diode_at_centre():
@@ -66,9 +84,40 @@ def test_mirror_diode_at_centre():
 
 
 def test_pair_gate_nets_follow_pattern():
-    spec = pair.spec("n", 1.0, 0.35, 2)
-    assert spec.gate_nets == ["bulk", "ina", "ina", "inb", "inb", "inb", "inb", "ina", "ina", "bulk"]
-    assert spec.sd_nets[0] == spec.sd_nets[-1] == "tail"
+    spec = pair.spec("n", 1.0, 0.35, 4)
+    assert "".join(spec.letters) == "-AA-BBBB-AA-BB-AAAA-BB-"
+    assert spec.gate_nets[:5] == ["bulk", "ina", "ina", "bulk", "inb"]
+    assert spec.sd_nets[:5] == ["outa", "outa", "tail", "outa", "outb"]
+    assert spec.sd_nets[-1] == "outb"
+
+
+def test_every_unit_has_a_source_of_its_own():
+    for spec in (pair.spec("p", 1.0, 0.35, 8), mirror.spec("n", 1.0, 0.5, 2, 4)):
+        source = spec.sd_nets[2]
+        for k, net in enumerate(spec.sd_nets):
+            if net == source:
+                assert spec.letters[k - 1] == spec.letters[k] != "-"
+
+
+def test_twisted_row_without_a_centre_separator_fails():
+    spec = pair.spec("n", 1.0, 0.35, 4)
+    spec.twisted = [("outa", "tail")]
+    with pytest.raises(ValueError, match="centre of the row lies between outa and outb"):
+        build_row("bad", spec, pair.PORTS)
+
+
+def test_twisted_nets_on_both_sides_fail():
+    spec = pair.spec("n", 1.0, 0.35, 4)
+    spec.twisted = [("outa", "ina")]
+    with pytest.raises(ValueError, match="not on tracks of one side"):
+        build_row("bad", spec, pair.PORTS)
+
+
+def test_twisted_tracks_change_places_at_the_centre():
+    design = pair.layout("good", "n", 1.0, 0.35, 4)
+    labels = {item.text: item.xy[1] for _, item in design.items() if type(item).__name__ == "Text"}
+    # outa meets the centre from the left, so it ends on the level nearer the row
+    assert labels["outb"] < labels["outa"] < design.params["row_y"]
 
 
 # kit tables

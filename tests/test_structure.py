@@ -9,7 +9,8 @@ import pytest
 from lugworm import groups, tech
 from lugworm.checks import structure
 from lugworm.export import write_gds
-from lugworm.primitives import mirror, pair
+from lugworm import cells
+from lugworm.primitives import caparray, mirror, pair, rings
 
 CASES = Path(__file__).parent / "cases" / "structure"
 _spec = importlib.util.spec_from_file_location("synthetic", CASES / "synthetic.py")
@@ -17,11 +18,14 @@ synthetic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(synthetic)
 
 CELLS = {
-    "pair_n_w4_l0p35": (pair, dict(flavour="n", w=1.0, l=0.35, units=2)),
-    "pair_p_w4_l0p35": (pair, dict(flavour="p", w=1.0, l=0.35, units=2)),
-    "mirror_n_r2_l0p5": (mirror, dict(flavour="n", w=1.0, l=0.5, diode_units=1, out_units=2)),
-    "mirror_p_r1_l1": (mirror, dict(flavour="p", w=1.0, l=1.0, diode_units=2, out_units=2)),
+    "pair_n_w4_l0p35": (pair, cells.PAIRS["pair_n_w4_l0p35"]),
+    "pair_p_w4_l0p35": (pair, cells.PAIRS["pair_p_w4_l0p35"]),
+    "mirror_n_r2_l0p5": (mirror, cells.MIRRORS["mirror_n_r2_l0p5"]),
+    "mirror_p_r1_l1": (mirror, cells.MIRRORS["mirror_p_r1_l1"]),
+    "ring_p_4x4": (rings, cells.RINGS["ring_p_4x4"]),
+    "ring_n_12x6": (rings, cells.RINGS["ring_n_12x6"]),
 }
+GROUPS = 4  # one in each pair and mirror, none in the ring cells
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +50,7 @@ def case(built, tmp_path, name, layout_edit=None, description_edit=None):
     if layout_edit:
         layout = kdb.Layout()
         layout.read(str(gds))
-        layout_edit(layout, layout.top_cell(), data["groups"][0])
+        layout_edit(layout, layout.top_cell(), data["groups"][0] if data["groups"] else None)
         layout.write(str(gds))
     return description
 
@@ -100,7 +104,8 @@ def test_generated_cell_passes(built, name):
 
 def test_command_passes_folder_and_closes_with_count(built, capsys):
     assert structure.main(["--gds-folder", str(built)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == f"structure: {len(CELLS)} groups, 0 problems"
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last == f"structure: {GROUPS} groups, {len(CELLS)} rings, 0 problems"
 
 
 # rings
@@ -113,7 +118,8 @@ def test_ring_with_one_gap_fails(built, tmp_path):
         replace(layout, top, "tap", tap - kdb.Region(gap))
 
     found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=cut))
-    assert found == ["pair_n_w4_l0p35/pair_n_w4_l0p35: no closed ptap ring around the region"]
+    assert found == ["pair_n_w4_l0p35/pair_n_w4_l0p35: no closed ptap ring around the region",
+                     "pair_n_w4_l0p35: tap at (0.000, 0.000) um is not a closed ring"]
 
 
 @pytest.mark.parametrize("name, wanted, drawn", [("pair_n_w4_l0p35", "ntap", "ptap"),
@@ -144,32 +150,129 @@ def test_ring_of_mixed_type_fails(built, tmp_path):
                      "(implant or well)"]
 
 
+# ring contacts
+
+RING_LINE = ("ring_cell: ptap ring at (0.000, 0.000) um, {side} side: {gap} um without {what}, "
+             "over the 1.000 um allowed")
+LICON = "licon1 on the tap"
+MCON = "mcon from its li1 to met1"
+SPANS = {"bottom": 9320, "top": 9320, "left": 5320, "right": 5320}  # between the corners of ring_cell
+
+
+def test_ring_cell_is_checked_without_groups(tmp_path):
+    report = structure.check_files([synthetic.ring_cell(tmp_path)])
+    assert (report.groups, report.rings, report.problems) == (0, 1, [])
+
+
+@pytest.mark.parametrize("name, kind, span", [("ring_p_4x4", "ptap", "3.320"),
+                                              ("ring_n_12x6", "ntap", "5.320")])
+def test_ring_cell_with_bare_left_strip_fails(built, tmp_path, name, kind, span):
+    def bare_left(layout, top, group):
+        box = kdb.Region(shapes(layout, top, "tap")).bbox()
+        strip = kdb.Region(kdb.Box(box.left, box.bottom + 340, box.left + 340, box.top - 340))
+        for layer in ("licon1", "mcon"):
+            replace(layout, top, layer, kdb.Region(shapes(layout, top, layer)).not_interacting(strip))
+
+    found = problems(case(built, tmp_path, name, layout_edit=bare_left))
+    assert found == [f"{name}: {kind} ring at (0.000, 0.000) um, left side: {span} um without {what}, "
+                     "over the 1.000 um allowed" for what in (LICON, MCON)]
+
+
+@pytest.mark.parametrize("layer, what", [("licons", LICON), ("mcons", MCON)])
+@pytest.mark.parametrize("gap, passes", [(1000, True), (1005, False)])
+def test_ring_gap_between_cuts(tmp_path, layer, what, gap, passes):
+    offsets = synthetic.regular_offsets(SPANS["left"], gaps={3: gap})
+    found = problems(synthetic.ring_cell(tmp_path, **{layer: {"left": offsets}}))
+    assert found == ([] if passes else [RING_LINE.format(side="left", gap="1.005", what=what)])
+
+
+@pytest.mark.parametrize("end", ["start", "end"])
+@pytest.mark.parametrize("gap, passes", [(1000, True), (1005, False)])
+def test_ring_gap_from_corner(tmp_path, end, gap, passes):
+    offsets = synthetic.regular_offsets(SPANS["bottom"], first=gap)
+    if end == "end":
+        offsets = [SPANS["bottom"] - offset - synthetic.CUT for offset in offsets]
+    found = problems(synthetic.ring_cell(tmp_path, licons={"bottom": offsets}, mcons={"bottom": offsets}))
+    assert found == ([] if passes else [RING_LINE.format(side="bottom", gap="1.005", what=what)
+                                        for what in (LICON, MCON)])
+
+
+@pytest.mark.parametrize("gaps", [{2: 600, 6: 1200}, {2: 1200, 6: 600}])
+def test_ring_names_its_largest_gap(tmp_path, gaps):
+    offsets = synthetic.regular_offsets(SPANS["right"], gaps=gaps)
+    found = problems(synthetic.ring_cell(tmp_path, licons={"right": offsets}))
+    assert found == [RING_LINE.format(side="right", gap="1.200", what=LICON)]
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_side_without_cuts_fails(tmp_path, side):
+    found = problems(synthetic.ring_cell(tmp_path, licons={side: []}, mcons={side: []}))
+    gap = f"{SPANS[side] / 1000:.3f}"
+    assert found == [RING_LINE.format(side=side, gap=gap, what=what) for what in (LICON, MCON)]
+
+
+def test_ring_without_met1_fails_on_every_side(tmp_path):
+    found = problems(synthetic.ring_cell(tmp_path, met1=False))
+    assert found == [RING_LINE.format(side=side, gap=f"{span / 1000:.3f}", what=MCON)
+                     for side, span in SPANS.items()]
+
+
+def test_ring_cut_open_fails(tmp_path):
+    path = synthetic.ring_cell(tmp_path)
+    gds = tmp_path / "ring_cell.gds"
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    notch = kdb.Region(kdb.Box(5000, 0, 5005, 340))
+    replace(layout, top, "tap", kdb.Region(shapes(layout, top, "tap")) - notch)
+    layout.write(str(gds))
+    assert problems(path) == ["ring_cell: tap at (0.000, 0.000) um is not a closed ring"]
+
+
+def test_ring_with_a_stub_fails(tmp_path):
+    path = synthetic.ring_cell(tmp_path)
+    gds = tmp_path / "ring_cell.gds"
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    shapes(layout, layout.top_cell(), "tap").insert(kdb.Box(10000, 2000, 10500, 2340))
+    layout.write(str(gds))
+    assert problems(path) == ["ring_cell: tap ring at (0.000, 0.000) um is not a rectangle around one "
+                              "rectangular hole, so its sides cannot be told apart"]
+
+
 # units and dummies
 
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_dummy_on_one_end_only_fails(built, tmp_path, end):
     found = problems(case(built, tmp_path, "mirror_n_r2_l0p5", layout_edit=remove_end_dummy(end)))
-    row = "OODDOO-" if end == "left" else "-OODDOO"
+    row = "OO-DD-OO-" if end == "left" else "-OO-DD-OO"
     assert f"mirror_n_r2_l0p5/mirror_n_r2_l0p5: row 1 has no dummy at its {end} end" in found
     assert (f"mirror_n_r2_l0p5/mirror_n_r2_l0p5: rows read ['{row}'] "
-            "but the description has ['-OODDOO-']") in found
+            "but the description has ['-OO-DD-OO-']") in found
 
 
 def test_missing_dummy_fails_when_description_agrees(built, tmp_path):
     found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=remove_end_dummy("right"),
-                          description_edit=lambda group: group.update(rows=["-AABBBBAA"])))
+                          description_edit=lambda group: group.update(rows=["-AA-BBBB-AA-BB-AAAA-BB"])))
     assert found[0] == "pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has no dummy at its right end"
     # the end unit keeps the dummy's diffusion and its cuts
-    assert found[1:] == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit A2 at (6.835, 3.165) um differs from "
+    assert found[1:] == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit B4 at (15.805, 2.915) um differs from "
                          "unit A1 on diff and licon1"]
 
 
 def test_gate_on_no_member_and_no_dummy_net_fails(built, tmp_path):
     found = problems(case(built, tmp_path, "pair_n_w4_l0p35",
+                          description_edit=lambda group: group.update(members={"A": "outc", "B": "outb"})))
+    assert len([line for line in found if "is on no member drain and no dummy net" in line]) == 8
+    assert ("pair_n_w4_l0p35/pair_n_w4_l0p35: rows read ['-??-BBBB-??-BB-????-BB-'] "
+            "but the description has ['-AA-BBBB-AA-BB-AAAA-BB-']") in found
+
+
+def test_separator_off_the_dummy_nets_fails(built, tmp_path):
+    found = problems(case(built, tmp_path, "pair_n_w4_l0p35",
                           description_edit=lambda group: group.update(dummies=[])))
-    assert [line for line in found if "is on no member drain and no dummy net" in line] == found[:2]
-    assert found[2] == ("pair_n_w4_l0p35/pair_n_w4_l0p35: rows read ['?AABBBBAA?'] "
-                        "but the description has ['-AABBBBAA-']")
+    assert len([line for line in found if "lies between the drains of A and B" in line]) == 5
+    assert "pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has no dummy at its left end" in found
 
 
 # centroids, both orders
@@ -206,10 +309,10 @@ def test_centroid_offset_with_members_named_the_other_way(built, tmp_path):
 
 def test_pair_drawn_aabb_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pair, "pattern", lambda units: "AABB" * (units // 2))
-    design = pair.layout("pair_aabb", "n", 1.0, 0.35, 2)
+    design = pair.layout("pair_aabb", "n", 0.5, 0.35, 4)
     write_gds(design, tmp_path / "pair_aabb.gds")
     path = groups.write(tmp_path / "pair_aabb.groups.json", "pair_aabb", design.params["groups"])
-    assert problems(path) == ["pair_aabb/pair_aabb: centroids of A and B lie 2760.0 nm apart in x "
+    assert problems(path) == ["pair_aabb/pair_aabb: centroids of A and B lie 3450.0 nm apart in x "
                               "and 0.0 nm in y, over the 1 nm allowed"]
 
 
@@ -272,7 +375,7 @@ def test_bad_group_fails(built, tmp_path, change, message):
 
 def test_empty_folder_fails(tmp_path, capsys):
     assert structure.main(["--gds-folder", str(tmp_path)]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "structure: 0 groups, 1 problems"
+    assert capsys.readouterr().out.splitlines()[-1] == "structure: 0 groups, 0 rings, 1 problems"
 
 
 # resistor and capacitor arrays
@@ -348,8 +451,8 @@ def test_capacitor_array_aabb_fails(tmp_path):
 
 # units drawn alike
 
-def drain_cut_removed(letter):
-    """One licon1 fewer on the drain of the first unit of letter (pair rows read -AABBBBAA-)."""
+def source_cut_removed(letter):
+    """One licon1 fewer on the source of the first unit of letter, between its two fingers."""
     def edit(layout, top, group):
         row = group["rows"][0]
         first = row.index(letter)
@@ -363,8 +466,8 @@ def drain_cut_removed(letter):
 
 
 @pytest.mark.parametrize("short, other", [("A", "B"), ("B", "A")])
-def test_unit_with_one_drain_cut_fewer_fails(built, tmp_path, short, other):
-    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=drain_cut_removed(short)))
+def test_unit_with_one_source_cut_fewer_fails(built, tmp_path, short, other):
+    found = problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=source_cut_removed(short)))
     assert len(found) == 1
     assert found[0].startswith(f"pair_n_w4_l0p35/pair_n_w4_l0p35: unit {short}1 at (")
     assert found[0].endswith(f"differs from unit {other}1 on licon1")
@@ -372,17 +475,15 @@ def test_unit_with_one_drain_cut_fewer_fails(built, tmp_path, short, other):
 
 def test_gate_10_nm_longer_fails(built, tmp_path):
     def longer(layout, top, group):
-        gate = gate_polys(layout, top)[3]
+        gate = gate_polys(layout, top)[4]
         poly = kdb.Region(shapes(layout, top, "poly")) - kdb.Region(gate)
         replace(layout, top, "poly", (poly + kdb.Region(gate.bbox().enlarged(5, 0))).merged())
 
-    # The longer gate also weighs B's centroid 7.3 nm to the left.
+    # The longer gate also weighs B's centroid 17.2 nm to the left.
     found = [line for line in problems(case(built, tmp_path, "pair_n_w4_l0p35", layout_edit=longer))
              if "centroids" not in line]
-    assert [line.split(" at ")[0] for line in found] == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit A1",
-                                                          "pair_n_w4_l0p35/pair_n_w4_l0p35: unit B1"]
-    assert found[0].endswith("differs from unit B2 on diff")
-    assert found[1].endswith("differs from unit B2 on poly")
+    assert found == ["pair_n_w4_l0p35/pair_n_w4_l0p35: unit B1 at (4.420, 2.915) um differs from "
+                     "unit A1 on poly"]
 
 
 @pytest.mark.parametrize("short, other", [(1, "B1"), (2, "A1")])
@@ -420,3 +521,100 @@ def test_run_of_pieces_not_whole_units_fails(built, tmp_path):
                           description_edit=lambda group: group.update(fingers=4)))
     assert "pair_n_w4_l0p35/pair_n_w4_l0p35: row 1 has a run of 2 A pieces, not a whole number of " \
            "4-piece units" in found
+
+
+# top-plate wiring of MiM arrays
+
+def top_wiring_figures(folder, path, name="cap_abba"):
+    cell = structure.Cell(folder / f"{name}.gds", name)
+    group = groups.read(path)[1][0]
+    units, _ = structure.capacitor_units(cell, group, kdb.Region(kdb.Box(*group.region)))
+    figures, found = structure.top_wiring(cell, group, units)
+    assert found == []
+    return figures
+
+
+def test_capacitor_array_with_bars_passes(tmp_path):
+    assert problems(synthetic.capacitor_array(tmp_path, bars=True)) == []
+
+
+def test_bar_capacitance_matches_hand_calculation(tmp_path):
+    # 1 um more of a 400 nm met4 bar over the substrate: its area and its two edges, in fF
+    hand = (0.4 * 8.42 + 2 * 36.68) / 1000
+    figures = {}
+    for extra in (0, 1000):
+        folder = tmp_path / str(extra)
+        folder.mkdir()
+        path = synthetic.capacitor_array(folder, bars=True, longer={"B": extra})
+        figures[extra] = top_wiring_figures(folder, path)
+    assert figures[0]["A"] == pytest.approx(figures[0]["B"])
+    assert figures[1000]["A"] == pytest.approx(figures[0]["A"])
+    assert figures[1000]["B"][1] - figures[0]["B"][1] == pytest.approx(hand)
+    assert figures[0]["B"][0] == pytest.approx(2 * (4 * 1.778 + 8 * 0.03))
+
+
+@pytest.mark.parametrize("letter", "AB")
+@pytest.mark.parametrize("extra, passes", [(150, True), (155, False)])
+def test_bar_longer_near_the_limit(tmp_path, letter, extra, passes):
+    # 153 nm of bar is 0.08 % of a member's two plates
+    found = problems(synthetic.capacitor_array(tmp_path, bars=True, longer={letter: extra}))
+    if passes:
+        assert found == []
+    else:
+        assert len(found) == 1
+        assert found[0].startswith("cap_abba/cap_abba: top-plate wiring spread 0.0809% over the 0.08% "
+                                   "allowed")
+        assert f"{letter} 6.6956%" in found[0]
+
+
+@pytest.mark.parametrize("a, b, passes", [(0.0, 0.000799, True), (0.000799, 0.0, True),
+                                          (0.0, 0.000801, False), (0.000801, 0.0, False)])
+def test_top_wiring_spread_limit(a, b, passes):
+    assert (structure.top_wiring_spread({"A": a, "B": b}) is None) == passes
+
+
+def test_top_wiring_figures_are_printed(tmp_path, capsys):
+    assert structure.main(["-v", str(synthetic.capacitor_array(tmp_path, bars=True))]) == 0
+    out = capsys.readouterr().out
+    assert "cap_abba/cap_abba: member B: 14.70 fF of plates, 0.973 fF of top-plate wiring outside them" in out
+
+
+def test_capacitor_member_without_met4_fails(tmp_path):
+    found = problems(synthetic.capacitor_array(tmp_path, bare="B"))
+    assert "cap_abba/cap_abba: top-plate wiring of B (cb) cannot be taken: no plate on its net" in found
+
+
+def test_top_plate_net_on_met2_fails(tmp_path):
+    found = problems(synthetic.capacitor_array(tmp_path, bars=True, spur=True))
+    assert found == ["cap_abba/cap_abba: top-plate net cb of B runs on met2, whose capacitance is not taken"]
+
+
+def built_array(folder, name):
+    design = caparray.layout(name, **cells.CAPARRAYS[name])
+    write_gds(design, folder / f"{name}.gds")
+    return groups.write(folder / f"{name}.groups.json", name, design.params["groups"])
+
+
+def bar_a_pitch_longer(monkeypatch, longer):
+    spans = caparray.bar_spans
+
+    def stretched(columns, pitch):
+        return {letter: half + (pitch // 2 if letter == longer else 0)
+                for letter, half in spans(columns, pitch).items()}
+
+    monkeypatch.setattr(caparray, "bar_spans", stretched)
+
+
+@pytest.mark.parametrize("name", cells.CAPARRAYS)
+def test_built_array_with_b_bar_one_pitch_longer_fails(tmp_path, monkeypatch, name):
+    assert problems(built_array(tmp_path, name)) == []
+    bar_a_pitch_longer(monkeypatch, "B")
+    found = problems(built_array(tmp_path, name))
+    assert len(found) == 1 and found[0].startswith(f"{name}/{name}: top-plate wiring spread ")
+
+
+def test_built_array_with_a_bar_one_pitch_longer_fails(tmp_path, monkeypatch):
+    bar_a_pitch_longer(monkeypatch, "A")
+    name = "caparray_1to2_u2"
+    found = problems(built_array(tmp_path, name))
+    assert len(found) == 1 and found[0].startswith(f"{name}/{name}: top-plate wiring spread ")

@@ -177,6 +177,15 @@ def access(port, metal):
     return [(snap_up(a), snap_down(b)) for a, b in free if snap_up(a) <= snap_down(b)]
 
 
+def clear_of(intervals, met3):
+    """Intervals less the x of a child's own met3, which a spine rising over the child would touch."""
+    reach = SPINE // 2 + METAL_SPACE["met3"]
+    for piece in met3.each():
+        box = piece.bbox()
+        intervals = subtract(intervals, snap_down(box.left - reach), snap_up(box.right + reach))
+    return intervals
+
+
 def snap_up(value):
     return -snap_down(-value)
 
@@ -495,6 +504,8 @@ def assemble(name, children, ports, channel="above", order=None, spines=None, wi
         for port in p.ports.values():
             if port.key in by_key:
                 port.intervals = access(port, p.metal[port.layer])
+                if port.layer in ("met1", "met2"):
+                    port.intervals = clear_of(port.intervals, p.metal["met3"])
                 if not port.intervals:
                     raise AssemblyError(f"port {port.key} has no place for a via on its {port.layer}")
     tracks, track_widths = track_positions(routed, widths, channel, placed) if routed else ({}, {})

@@ -8,7 +8,7 @@ PORTS = ["inp", "inm", "out", "ibias", "vdd", "vss"]
 ORDER = ["vss", "tail", "d1", "out", "vdd"]
 
 # sizes in um, load 1:1 (ODDO), tail mirror 1:2 (ODO)
-PAIR = dict(flavour="n", w=2.0, l=0.5, units=2)
+PAIR = dict(flavour="n", w=1.0, l=0.5, units=4)
 LOAD = dict(flavour="p", w=2.0, l=1.0, diode_units=2, out_units=2)
 TAIL = dict(flavour="n", w=2.0, l=1.0, diode_units=1, out_units=2)
 

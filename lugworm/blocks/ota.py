@@ -149,13 +149,14 @@ def device_row(child, flavour, w, l, devices, letters=None, internal=()):
 
 
 def primitive_lines(child, spec, devices, nets, w, l):
-    """Schematic lines of a pair or mirror, each inner gate owned by the member whose drain it touches."""
+    """Schematic lines of a pair or mirror, each unit finger owned by the member whose drain it touches."""
     by_drain = {device.drain: device for device in devices}
     owners = []
-    last = len(spec.gate_nets) - 1
-    for k in range(len(spec.gate_nets)):
-        touching = [by_drain[net] for net in (spec.sd_nets[k], spec.sd_nets[k + 1]) if net in by_drain]
-        owners.append(None if k in (0, last) else touching[0])
+    for k, letter in enumerate(spec.letters):
+        if letter == "-":
+            owners.append(None)
+        else:
+            owners.append(by_drain[spec.members[letter]])
     return finger_lines(child, spec.flavour, w, l, spec.gate_nets, spec.sd_nets, owners, nets)
 
 
@@ -266,7 +267,7 @@ def bias(pbias_w=1):
 def parts_pin():
     parts = bias()
     parts += [
-        input_pair("pair", "p", 10, 4, 2, "MP1", "MP2"),
+        input_pair("pair", "p", 5, 4, 4, "MP1", "MP2"),
         device_row("ptail", "p", 4, 2,
                    [Device("MP7", "out", "bp", "vdd"), Device("MP5", "tail", "bp", "vdd"),
                     Device("MP7", "out", "bp", "vdd"), Device("MP5", "tail", "bp", "vdd"),
@@ -290,7 +291,7 @@ def parts_pin():
 def parts_nin():
     parts = bias()
     parts += [
-        input_pair("pair", "n", 6, 2, 2, "MN1", "MN2"),
+        input_pair("pair", "n", 3, 2, 4, "MN1", "MN2"),
         device_row("ntail", "n", 2, 2,
                    [Device("MN5", "tail", "bn", "vss", 3), Device("MN7", "out", "bn", "vss", 4)]),
         device_row("pload", "p", 8, 1,

@@ -26,6 +26,34 @@ SHEET_OHMS = {"li1": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 
 CUT_OHMS = {"licon1": 152.0, "mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 BODY_OHMS = {"rpm": 319.8, "urpm": 2000.0}  # res_high_po, res_xhigh_po
 
+# The members of a MiM array may differ by 0.08 % in top-plate wiring against their plates.
+# That is half of the arrays' 0.5 % ratio limit, the other half being left for the plates,
+# whose gradients the kit does not model, divided by 3. On the built arrays Magic extracts up
+# to three times the capacitance taken here on the same nets, so a difference read here may
+# stand for three times as much on the bench.
+TOP_WIRING_SPREAD_LIMIT = 0.0008
+
+# Plates are taken at the low capacitance corner of the kit's MiM model, fF/um2 and fF/um,
+# where the wiring weighs most against them.
+MIM_AREA_CAP = 1.778
+MIM_EDGE_CAP = 0.03
+
+# Typical values of the kit's Magic technology file (extract section): aF/um2 and aF/um of
+# edge from a wire to the nearest conductor below it, nearest first, or to the substrate.
+WIRE_CAP = {
+    "met3": {"met2": (86.19, 69.85), "met1": (34.54, 54.81), "li1": (20.79, 46.71), None: (12.37, 40.99)},
+    "met4": {"met3": (84.03, 70.52), "met2": (20.33, 46.38), "met1": (15.03, 42.56), "li1": (11.67, 39.71),
+             None: (8.42, 36.68)},
+    "met5": {"met4": (68.33, 82.82), "met3": (19.63, 54.15), "met2": (11.34, 45.59), "met1": (9.48, 43.19),
+             "li1": (8.03, 41.15), None: (6.32, 38.85)},
+}
+
+# A ring needs a licon1 cut on its tap, and an mcon from its li1 to met1, at least every 1 um
+# along each side, counted from the end of each corner. Over half that gap the 340 nm n-tap
+# strip (120 ohm/sq) adds 176 ohm, under the 185 ohm of one of its cuts. The p-tap (197 ohm/sq,
+# 585 ohm a cut) has more room, and li1 adds 38 ohm, small beside the tap cut in series.
+RING_CONTACT_GAP = 1000  # nm
+
 # cut, layer below, layer above, cut size and space; "head" is the contacted end of a resistor
 # body. via4 is drawn by no generator yet, and its size and space are the kit's via4.1 and via4.2.
 CUTS = [("licon1", "head", "li1", R["licon"], R["licon_space"]),
@@ -172,8 +200,8 @@ def member_letters(group, nets):
 def mos_units(cell, group, area):
     """Gates (poly over diff) with their identity from the diffusion beside them.
 
-    A gate beside a member's drain belongs to that member whatever its gate net, and a dummy
-    must lie between diffusions of no member; rows run along x.
+    A gate on a dummy net is a dummy or a separator, whatever lies beside it. Any other gate
+    belongs to the member whose drain lies beside it, whatever its gate net; rows run along x.
     """
     units, problems = [], []
     gates = (cell.flat["poly"] & cell.flat["diff"]).overlapping(area)
@@ -185,13 +213,13 @@ def mos_units(cell, group, area):
         gate = cell.net("head", kdb.Point(box.center().x, y))
         letters = member_letters(group, [left, right])
         where = um(box.center().x, y)
-        if len(letters) == 1:
+        if names(gate) & set(group.dummies):
+            letter = "-"
+        elif len(letters) == 1:
             letter = letters[0]
         elif letters:
             letter = "?"
             problems.append(f"gate at {where} lies between the drains of {' and '.join(letters)}")
-        elif names(gate) & set(group.dummies):
-            letter = "-"
         else:
             letter = "?"
             problems.append(f"gate at {where} (gate net {shown(gate)}, diffusions {shown(left)} and "
@@ -314,7 +342,7 @@ def capacitor_units(cell, group, area):
         else:
             letter = "?"
             problems.append(f"plate at {where} (net {shown(net)}) is on no member and no dummy net")
-        units.append(Unit(letter, polygon))
+        units.append(Unit(letter, polygon, dict(net=net)))
     return units, problems
 
 
@@ -346,6 +374,80 @@ def ring_problems(cell, group, area):
     if encloses(rings["tap"], area):
         return [f"the tap ring around the region is not {group.ring} all round (implant or well)"]
     return [f"no closed {group.ring} ring around the region"]
+
+
+@dataclass
+class Ring:
+    polygon: kdb.Polygon
+    kind: str
+    outer: kdb.Box
+    hole: kdb.Box
+
+    @property
+    def where(self):
+        return um(self.outer.left, self.outer.bottom)
+
+
+def closed_rings(cell):
+    """Every tap shape of the cell as a ring, with problems for those that are not closed rectangles."""
+    rings, problems = [], []
+    regions = ring_regions(cell)
+    for polygon in cell.flat["tap"].each():
+        where = um(polygon.bbox().left, polygon.bbox().bottom)
+        if not polygon.holes():
+            problems.append(f"tap at {where} is not a closed ring")
+            continue
+        hull = kdb.Polygon(list(polygon.each_point_hull()))
+        hole = kdb.Polygon(list(polygon.each_point_hole(0)))
+        if polygon.holes() > 1 or not hull.is_box() or not hole.is_box():
+            problems.append(f"tap ring at {where} is not a rectangle around one rectangular hole, "
+                            "so its sides cannot be told apart")
+            continue
+        shape = kdb.Region(polygon)
+        kind = next((key for key in ("ptap", "ntap") if (shape - regions[key]).is_empty()), "tap")
+        rings.append(Ring(polygon, kind, hull.bbox(), hole.bbox()))
+    return rings, problems
+
+
+def largest_gap(cuts, vertical, start, end):
+    """Longest stretch of start..end that no cut covers, along y or x."""
+    spans = sorted((box.bottom, box.top) if vertical else (box.left, box.right)
+                   for box in (polygon.bbox() for polygon in cuts.each()))
+    gap, reached = 0, start
+    for low, high in spans:
+        low, high = max(low, start), min(high, end)
+        if high <= low:
+            continue
+        gap = max(gap, low - reached)
+        reached = max(reached, high)
+    return max(gap, end - reached)
+
+
+def ring_contact_problems(cell, ring):
+    """Gaps in the licon1 and mcon cuts along each side of a ring, between its corners."""
+    outer, hole = ring.outer, ring.hole
+    sides = {
+        "bottom": (kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom), False, hole.left, hole.right),
+        "top": (kdb.Box(outer.left, hole.top, outer.right, outer.top), False, hole.left, hole.right),
+        "left": (kdb.Box(outer.left, outer.bottom, hole.left, outer.top), True, hole.bottom, hole.top),
+        "right": (kdb.Box(hole.right, outer.bottom, outer.right, outer.top), True, hole.bottom, hole.top),
+    }
+
+    # licon1 wholly on the tap under li1, and mcon on the tap's net under met1
+    licons = cell.flat["licon1"].inside(kdb.Region(ring.polygon)).interacting(cell.flat["li1"])
+    net = cell.net("tap", inner_point(ring.polygon))
+    mcons = kdb.Region() if net is None else cell.shapes(net, "mcon")
+    mcons = mcons.merged().interacting(cell.flat["met1"])
+
+    problems = []
+    for side, (box, vertical, start, end) in sides.items():
+        strip = kdb.Region(box)
+        for cuts, what in ((licons, "licon1 on the tap"), (mcons, "mcon from its li1 to met1")):
+            gap = largest_gap(cuts.overlapping(strip), vertical, start, end)
+            if gap > RING_CONTACT_GAP:
+                problems.append(f"{ring.kind} ring at {ring.where}, {side} side: {gap / 1000:.3f} um "
+                                f"without {what}, over the {RING_CONTACT_GAP / 1000:.3f} um allowed")
+    return problems
 
 
 # order, dummies and centroids
@@ -735,14 +837,13 @@ def branch_resistance(cell, units, branch, wired):
     return network.resistance(sources, sinks)
 
 
-def wiring_spread(shares):
-    """Largest difference of wiring share between branches, as a problem or None."""
+def wiring_spread(shares, limit=WIRING_SPREAD_LIMIT, what="branch wiring", of="each branch"):
+    """Largest difference of wiring share between members, as a problem or None."""
     worst = max(shares.values()) - min(shares.values())
-    if worst <= WIRING_SPREAD_LIMIT:
+    if worst <= limit:
         return None
     listed = ", ".join(f"{letter} {share:.4%}" for letter, share in sorted(shares.items()))
-    return (f"branch wiring spread {worst:.4%} over the {WIRING_SPREAD_LIMIT:.2%} allowed "
-            f"(wiring as a share of each branch: {listed})")
+    return f"{what} spread {worst:.4%} over the {limit:.2%} allowed (wiring as a share of {of}: {listed})"
 
 
 def branch_wiring(cell, units):
@@ -781,7 +882,85 @@ def wiring_problems(cell, group, units, notes):
     return problems
 
 
-EXTRA_CHECKS = {"res": [wiring_problems]}
+# wiring capacitance of MiM top plates
+
+def plate_capacitance(plates):
+    """fF of MiM plates at the corner of least capacitance."""
+    return sum(polygon.area() / 1e6 * MIM_AREA_CAP + polygon.perimeter() / 1e3 * MIM_EDGE_CAP
+               for polygon in plates.each())
+
+
+def wire_capacitance(cell, layer, wire, edges, own):
+    """fF of one layer of a net to the conductors below it, wire and edges outside the plates."""
+    total = 0.0
+    for below, (area_cap, edge_cap) in WIRE_CAP[layer].items():
+        if below is None:
+            total += wire.area() / 1e6 * area_cap + edges.length() / 1e3 * edge_cap
+            break
+        conductor = cell.flat[below] - own[below]
+        outside = edges.outside_part(conductor)
+        total += (wire & conductor).area() / 1e6 * area_cap + (edges - outside).length() / 1e3 * edge_cap
+        wire, edges = wire - conductor, outside
+    return total / 1000
+
+
+def top_wiring(cell, group, units):
+    """Plate and top-plate wiring capacitance of every member, {letter: (plates, wiring)}, and problems.
+
+    The wiring is every shape of the member's top-plate nets outside its plates, each layer
+    taken against the nearest conductor of another net below it.
+    """
+    figures, problems = {}, []
+    for letter, name in sorted(group.members.items()):
+        mine = [unit for unit in units if unit.letter == letter]
+        nets = {unit.detail["net"].cluster_id: unit.detail["net"] for unit in mine
+                if unit.detail.get("net") is not None}
+        if not nets:
+            problems.append(f"top-plate wiring of {letter} ({name}) cannot be taken: no plate on its net")
+            continue
+        plates = kdb.Region([unit.polygon for unit in mine]).merged()
+
+        own = {}
+        for layer in WIRES:
+            own[layer] = kdb.Region()
+            for net in nets.values():
+                own[layer] += cell.shapes(net, layer)
+            own[layer].merge()
+        untaken = [layer for layer in WIRES if layer not in WIRE_CAP and not own[layer].is_empty()]
+        if untaken:
+            problems.append(f"top-plate net {name} of {letter} runs on {' and '.join(untaken)}, "
+                            "whose capacitance is not taken")
+            continue
+        if own["met4"].is_empty():
+            problems.append(f"top-plate net {name} of {letter} has no met4")
+            continue
+
+        wiring = 0.0
+        for layer in WIRE_CAP:
+            wire = own[layer] - plates
+            edges = own[layer].edges().outside_part(plates)
+            wiring += wire_capacitance(cell, layer, wire, edges, own)
+        figures[letter] = (plate_capacitance(plates), wiring)
+    return figures, problems
+
+
+def top_wiring_spread(shares):
+    return wiring_spread(shares, TOP_WIRING_SPREAD_LIMIT, "top-plate wiring", "each member's plates")
+
+
+def top_wiring_problems(cell, group, units, notes):
+    figures, problems = top_wiring(cell, group, units)
+    for letter, (plates, wiring) in figures.items():
+        notes.append(f"member {letter}: {plates:.2f} fF of plates, {wiring:.3f} fF of top-plate wiring "
+                     f"outside them ({wiring / plates:.4%})")
+    if len(figures) > 1:
+        problem = top_wiring_spread({letter: wiring / plates for letter, (plates, wiring) in figures.items()})
+        if problem:
+            problems.append(problem)
+    return problems
+
+
+EXTRA_CHECKS = {"res": [wiring_problems], "cap": [top_wiring_problems]}
 
 
 # description and files
@@ -832,6 +1011,7 @@ def check_group(cell, group, notes):
 @dataclass
 class Report:
     groups: int = 0
+    rings: int = 0
     problems: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
@@ -839,7 +1019,7 @@ class Report:
         if verbose:
             yield from self.notes
         yield from self.problems
-        yield f"structure: {self.groups} groups, {len(self.problems)} problems"
+        yield f"structure: {self.groups} groups, {self.rings} rings, {len(self.problems)} problems"
 
 
 def check_file(path, gds_folder, report):
@@ -863,8 +1043,6 @@ def check_file(path, gds_folder, report):
             groups.append(described.Group(**item))
         except (TypeError, ValueError) as error:
             report.problems.append(f"{cell_name}/{name}: cannot read description: {error}")
-    if not items:
-        return
 
     gds = Path(gds_folder or path.parent) / f"{cell_name}.gds"
     if not gds.is_file():
@@ -880,6 +1058,13 @@ def check_file(path, gds_folder, report):
         problems = check_group(cell, group, notes)
         report.notes.extend(f"{cell_name}/{group.name}: {note}" for note in notes)
         report.problems.extend(f"{cell_name}/{group.name}: {message}" for message in problems)
+
+    # every ring of the cell, whether a group names it or not
+    rings, problems = closed_rings(cell)
+    for ring in rings:
+        problems += ring_contact_problems(cell, ring)
+    report.rings += len(rings)
+    report.problems.extend(f"{cell_name}: {message}" for message in problems)
 
 
 def check_files(paths, gds_folder=None):

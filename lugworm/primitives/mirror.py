@@ -1,6 +1,6 @@
 """Current mirror with the diode at the centre, dummies and a guard ring."""
 
-from lugworm.primitives.row import RowSpec, build_row
+from lugworm.primitives.row import RowSpec, build_row, unit_nets
 from lugworm.tech import nm
 
 PORTS = ["in", "out", "src", "bulk"]
@@ -19,17 +19,10 @@ def pattern(diode_units, out_units):
 def spec(flavour, w, l, diode_units, out_units):
     if w <= 0 or l <= 0:
         raise ValueError("w and l must be positive")
-    order = pattern(diode_units, out_units)
-    gates = ["src"]
-    sd = ["src", "src"]
-    for unit in order:
-        drain = "in" if unit == "D" else "out"
-        gates += ["in", "in"]
-        sd += [drain, "src"]
-    gates.append("src")
-    sd.append("src")
+    gates, sd, letters = unit_nets(pattern(diode_units, out_units), drains={"D": "in", "O": "out"},
+                                   gates={"D": "in", "O": "in"}, source="src", off="src")
     return RowSpec(flavour, nm(w), nm(l), gates, sd, below=["src", "in", "out"],
-                   above=["in", "src"], members={"D": "in", "O": "out"})
+                   above=["in", "src"], members={"D": "in", "O": "out"}, letters=letters)
 
 
 def layout(name, flavour, w, l, diode_units, out_units):

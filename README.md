@@ -16,7 +16,7 @@ make check
 | Step | What it checks |
 |---|---|
 | `pytest` | unit tests of the generators, the sizing code and our own checks |
-| `python -m lugworm.checks.structure` | guard rings, dummies, common centroids and units drawn alike in every matched group |
+| `python -m lugworm.checks.structure` | guard rings and their tap contacts, dummies, common centroids, units drawn alike and the MiM top-plate wiring in every matched group |
 | `python -m lugworm.sizing.ideal` | the period solver against the ideal-element benches |
 | `python -m lugworm.sizing.tc --card-tc` | the resistor TC ratio against a second simulation of the composed resistor |
 | `python -m lugworm.checks.devices` | device kinds and sizes in every schematic and extracted netlist |
