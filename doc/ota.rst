@@ -283,16 +283,18 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
 
 Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process
 corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V, 180 values) the least extracted phase margin
-is 58.34 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
-(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 61.01 deg, at tt.
+is 57.59 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
+(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 60.17 deg, at tt. Both runs
+are on the input pairs of four units per device; with two units they gave 58.34 and 61.01 deg.
 These runs load the OTAs with the extracted comparators. With the stand-in pairs they had
 given 58.58, 57.41 and 60.16 deg.
 
 Extraction costs about 6.6 deg of margin: over the whole matrix the least was 64.0 deg on the
 schematic and 57.41 deg extracted, both with the stand-in pairs. The ``comp_cap_tenth`` fault cuts both Miller capacitors in
 the schematics and the layouts; in the faults check of ``signoff run signoff/vaf_osc.toml`` the
-extracted phase margin then reads -12.4 to 1.1 deg with the extracted comparators (-4.7 to
-8.2 deg with the stand-ins), with every output held inside its window.
+extracted phase margin then reads -3.1 to 2.8 deg with the extracted comparators and the
+input pairs of four units (-12.4 to 1.1 deg with pairs of two units, -4.7 to 8.2 deg with the
+stand-ins), with every output held inside its window.
 
 The structure check does not see RS and RZ as matched groups, because their halves are
 chained through a block net, so their dummies and rings are not held by it.

@@ -51,8 +51,7 @@ def unit_nets(order, drains, gates, source, off):
     member next to each other share a drain; units of different members are parted by an off
     gate. The row-end dummies are shorted on the drain of the unit beside them.
     """
-    gate_nets, sd_nets, letters = [off], [drains[order[0]]], ["-"]
-    sd_nets.insert(0, drains[order[0]])
+    gate_nets, sd_nets, letters = [off], [drains[order[0]]] * 2, ["-"]
     for index, unit in enumerate(order):
         if index and unit != order[index - 1]:
             gate_nets.append(off)
