@@ -241,9 +241,11 @@ mutations (seven caught), found five defects in the matched primitives.
      - Fix or reason for none
      - Covered by
    * - Every ``licon`` and ``mcon`` cut removed from the left strip of every guard ring
-       (``mirror_n_r1_l1`` kept none of its 14 ``licon`` cuts there, ``ring_n_30x20`` 2 of
-       58). The structure check, DRC, LVS, extraction and the benches all passed, though a
-       ring without contacts does not hold the substrate or well.
+       (``mirror_n_r1_l1`` keeps none of its 14 ``licon`` cuts there, ``ring_n_30x20`` 2 of
+       58). With the ``ring_contacts_removed`` patch applied to a copy, DRC, LVS and
+       extraction pass (``signoff run signoff/primitives.toml --only drc,lvs,pex``), and the
+       structure check did not look at tap contacts, though a ring without contacts does not
+       hold the substrate or well.
      - High
      - The structure check takes every tap of every described cell, the ring cells
        included, as a closed ring and needs a ``licon1`` on the tap and an ``mcon`` from its
@@ -251,11 +253,12 @@ mutations (seven caught), found five defects in the matched primitives.
        corners.
      - The fault ``ring_contacts_removed`` in ``signoff/primitives.toml``, caught in
        ``signoff run signoff/primitives.toml``, and ``tests/test_structure.py``.
-   * - In the extracted ``mirror_p_r2_l0p5`` at tt the source terminals of the fingers beside
-       the row-end dummies and the diode sat 0.4 to 1.1 mV apart while the ``src`` track nodes
-       agreed within 14 uV. The error grew with current, 0.19, 0.30, 0.44 and 0.66 % at 2.5,
-       5, 10 and 20 uA, against the 0.5 % row that the bench held only at 5 uA. In the pair,
-       member A owned both row-end units.
+   * - The mirror error grew with current: 0.19, 0.30, 0.44 and 0.66 % at 2.5, 5, 10 and
+       20 uA per unit in ``mirror_p_r2_l0p5`` at tt, 0.77 % at -40 C (``signoff sim
+       signoff/primitives.toml mirror --corner tt`` on the drain-centred units), against the
+       0.5 % row that the bench had held only at 5 uA. In the extracted netlist a source region
+       shared by two units carried two fingers' current through its contacts and one beside a
+       row-end dummy carried one. In the pair, member A owned both row-end units.
      - High
      - Units are two fingers around a source of their own, with an off gate between units
        of different members, so that no finger shares its source region. Pairs take a
@@ -264,8 +267,9 @@ mutations (seven caught), found five defects in the matched primitives.
        The mirror error is 0.038 % at tt, worst of all cells and currents.
      - ``mirror_error`` in ``signoff run signoff/primitives.toml``, at 2.5, 5, 10 and 20 uA per
        unit, with each current printed beside its figure.
-   * - Extracted ``pair_n_w24_l1`` had 11.1 fF on ``outa`` against 8.9 fF on ``outb``, 12.0
-       against 14.5 fF on the inputs, and 5.5 against 2.5 fF from the outputs to ``tail``,
+   * - Extracted ``pair_n_w24_l1`` had 11.1 fF on ``outa`` against 8.9 fF on ``outb``, 11.9
+       against 14.5 fF on the inputs, and 5.5 against 2.4 fF from the outputs to ``tail``
+       (``benches/pair_caps.py`` on the extracted netlists of the earlier pairs),
        because ``outb`` and ``ina`` ran nearest the row and the other member's stubs crossed
        them. All six pairs showed it, and no check looked at it.
      - Medium
@@ -277,8 +281,9 @@ mutations (seven caught), found five defects in the matched primitives.
        ``tests/test_pair_caps.py`` for the reading.
    * - The ``met4`` bar of group B of a MiM array drawn one pitch longer. The structure check,
        DRC and LVS passed, and the capacitor bench failed only ``caparray_1to2_u2`` at ff and
-       sf with RC low (0.550 % against 0.5 %). The other three arrays rose from 0.02 to 0.05 %
-       to 0.11 to 0.37 % and passed.
+       sf with RC low (0.550 % against 0.5 %). The other three arrays rose from 0.024 to 0.053 %
+       to 0.114 to 0.365 % and passed (``signoff sim signoff/primitives.toml caparray`` at each
+       corner with the ``mim_bar_longer`` patch applied to a copy).
      - Medium
      - The structure check takes the capacitance of each member's top-plate wiring outside
        its plates from area and edges, as a share of its plates at the low capacitance corner,

@@ -34,7 +34,8 @@ above it. The pair's two output tracks and two input tracks change places at the
 so each member's stubs cross the other member's track on one half of the row. The output that
 meets the centre from the left crosses on a met3 bridge, and the other output carries a met3
 tab half the bridge's length on its own track. A tab as long as the bridge gave the other
-output twice the bridge's capacitance, because it lies over the first output's track. With the
+output twice the bridge's capacitance, because it lies over the first output's track
+(``signoff sim signoff/primitives.toml pair --corner tt``, 2.8 % the other way). With the
 half tab the largest wiring difference of the six pairs is 1.1 % (primitive cells, Systematic
 errors). A
 net that has a track both below and above the row (``in`` and ``src`` of the mirror) is strapped

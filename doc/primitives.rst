@@ -44,8 +44,9 @@ The mirror bench runs each mirror at 2.5, 5, 10 and 20 uA per diode unit and pri
 (``error_signed_pct_i2u5_n1`` and so on) beside the worst magnitude that the row reads.
 
 With the drain-centred units drawn before, the mirror's error grew with current, from 0.19 %
-at 2.5 uA to 0.66 % at 20 uA in ``mirror_p_r2_l0p5`` at tt (0.77 % at -40 C), and the pairs
-had up to 0.2 mV of offset. The ``src`` tracks agreed within microvolts, and the cause was
+at 2.5 uA to 0.66 % at 20 uA in ``mirror_p_r2_l0p5`` at tt (0.77 % at -40 C, ``signoff sim
+signoff/primitives.toml mirror --corner tt``), and the pairs had up to 0.204 mV of offset
+(``signoff run signoff/primitives.toml`` on those units). The ``src`` tracks agreed within microvolts, and the cause was
 the source contacts: a source region between two units carried two fingers' current through
 its contacts, and the one beside a row-end dummy carried one, so the fingers at the row ends
 had less source drop. Every unit now has a source region of its own between its two fingers
@@ -53,8 +54,9 @@ had less source drop. Every unit now has a source region of its own between its 
 a few microvolts (``signoff sim signoff/primitives.toml mirror --corner tt`` and ``pair``).
 
 The wiring capacitance of the pairs' two halves differed by up to 31 % (outputs to the tail in
-``pair_n_w24_l1``) while all tracks ran in one order, 2.8 % with the tracks changing places at
-the row's centre, and 1.11 % with the balancing tab as well. The pair bench reads it from the extracted
+``pair_n_w24_l1``, ``benches/pair_caps.py`` on the extracted netlists) while all tracks ran in
+one order, 2.8 % with the tracks changing places at the row's centre, and 1.11 % with the
+balancing tab as well (``signoff sim signoff/primitives.toml pair --corner tt`` on each layout). The pair bench reads it from the extracted
 netlist (``benches/pair_caps.py``), outputs, inputs and outputs to the tail, as a share of the
 net's capacitance.
 

@@ -80,7 +80,7 @@ Ring contacts
    bottom and top strips and leaves them out of the left and right ones. Over half of 1 um, the
    340 nm strip of an N-tap ring (120 ohm/sq) adds 176 ohm, less than the 185 ohm of one of its
    cuts. A P-tap ring (197 ohm/sq and 585 ohm a cut) has more room, and ``li1`` adds 38 ohm
-   in series with the tap cuts. The built rings leave at most 0.295 um. A ring is named by its
+   in series with the tap cuts. A ring is named by its
    lower left corner, as in the line of the ``ring_contacts_removed`` fault below.
 
 Units
@@ -225,8 +225,9 @@ and to layers above, which the check leaves out.
      - 8.03 and 41.15
      - 6.32 and 38.85
 
-The four built arrays read as follows, and the ``mim_bar_longer`` fault below, which draws the
-bar of group B one pitch longer, fails each of them.
+The four built arrays read as follows (``python -m lugworm.checks.structure -v`` on ``build/gds``,
+and on a copy built with the ``mim_bar_longer`` patch, which draws the bar of group B one pitch
+longer and fails each of them).
 
 .. list-table::
    :header-rows: 1

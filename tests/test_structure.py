@@ -570,7 +570,9 @@ def test_bar_longer_near_the_limit(tmp_path, letter, extra, passes):
 @pytest.mark.parametrize("a, b, passes", [(0.0, 0.000799, True), (0.000799, 0.0, True),
                                           (0.0, 0.000801, False), (0.000801, 0.0, False)])
 def test_top_wiring_spread_limit(a, b, passes):
-    assert (structure.top_wiring_spread({"A": a, "B": b}) is None) == passes
+    found = structure.spread_problems({"A": (1.0, a), "B": (1.0, b)}, structure.TOP_WIRING_SPREAD_LIMIT,
+                                      "top-plate wiring", "each member's plates")
+    assert (found == []) == passes
 
 
 def test_top_wiring_figures_are_printed(tmp_path, capsys):

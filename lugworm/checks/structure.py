@@ -846,6 +846,14 @@ def wiring_spread(shares, limit=WIRING_SPREAD_LIMIT, what="branch wiring", of="e
     return f"{what} spread {worst:.4%} over the {limit:.2%} allowed (wiring as a share of {of}: {listed})"
 
 
+def spread_problems(figures, *spread):
+    """The spread of {letter: (whole, wiring)} as a list of at most one problem."""
+    if len(figures) < 2:
+        return []
+    problem = wiring_spread({letter: wiring / whole for letter, (whole, wiring) in figures.items()}, *spread)
+    return [problem] if problem else []
+
+
 def branch_wiring(cell, units):
     """Body and wiring resistance of every branch, {letter: (bodies, wiring)}, and problems."""
     branches = units[0].detail["branches"] if units else {}
@@ -875,11 +883,7 @@ def wiring_problems(cell, group, units, notes):
     for letter, (ideal, wiring) in figures.items():
         notes.append(f"branch {letter}: {ideal:.1f} ohm of bodies, {wiring:.3f} ohm of wiring "
                      f"({wiring / ideal:.4%})")
-    if len(figures) > 1:
-        problem = wiring_spread({letter: wiring / ideal for letter, (ideal, wiring) in figures.items()})
-        if problem:
-            problems.append(problem)
-    return problems
+    return problems + spread_problems(figures)
 
 
 # wiring capacitance of MiM top plates
@@ -944,20 +948,13 @@ def top_wiring(cell, group, units):
     return figures, problems
 
 
-def top_wiring_spread(shares):
-    return wiring_spread(shares, TOP_WIRING_SPREAD_LIMIT, "top-plate wiring", "each member's plates")
-
-
 def top_wiring_problems(cell, group, units, notes):
     figures, problems = top_wiring(cell, group, units)
     for letter, (plates, wiring) in figures.items():
         notes.append(f"member {letter}: {plates:.2f} fF of plates, {wiring:.3f} fF of top-plate wiring "
                      f"outside them ({wiring / plates:.4%})")
-    if len(figures) > 1:
-        problem = top_wiring_spread({letter: wiring / plates for letter, (plates, wiring) in figures.items()})
-        if problem:
-            problems.append(problem)
-    return problems
+    return problems + spread_problems(figures, TOP_WIRING_SPREAD_LIMIT, "top-plate wiring",
+                                      "each member's plates")
 
 
 EXTRA_CHECKS = {"res": [wiring_problems], "cap": [top_wiring_problems]}
