@@ -8,9 +8,10 @@ all: .venv/stamp
 	$(PYTHON) -m lugworm.build build
 	$(PYTHON) -m lugworm.netlist build/spice
 
-.venv/stamp: requirements.txt
+.venv/stamp: requirements.txt pyproject.toml
 	$(PYTHON3) -m venv .venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps -e .
 	touch $@
 
 # Every step must exit 0. pytest's exit 5 (no tests collected) stops make like any other failure.

@@ -6,11 +6,18 @@ Integrator loop phase margin of ota_pin and ota_nin by a two-injection probe
 * operating point, so a servo of far below 1 Hz moves the source behind Rint
 * until the OTA output sits at the threshold under test. Each side is probed at both ends of
 * its threshold window, at the reference that belongs to that end.
+*
+* The reference reaches inp through the string tap and a path of its trim tree, and the
+* reference node carries its MiM decoupling capacitor to the nearer rail. Each window end is
+* probed at the least and at the largest source resistance of its side (python -m
+* lugworm.sizing.budgets source). With the capacitor the least is the harder case, because the
+* source's pole then lies nearer the crossover; without it the largest would be.
 
 .param vdd=1.5
 .param alpha_low=0.236 alpha_high=0.264
 .param window_a_low=0.519 window_a_high=0.701
 .param window_b_low=0.299 window_b_high=0.481
+.param rsource_a_least=120k rsource_a=230k rsource_b_least=179k rsource_b=490k
 .param servo_gm=1n servo_c=1m servo_r=1e15 servo_span=0.1
 
 Vdd vdd 0 {vdd}
@@ -35,6 +42,12 @@ XR9 r8 r9 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 XR10 r9 src 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 .ends integrator_network
 
+* reference behind its source resistance, decoupled by 15.8 x 15.8 um of MiM (0.5 pF)
+.subckt reference tap inp rail rsource=100k
+Rsource tap inp {rsource}
+XCdec inp rail sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+.ends reference
+
 * servo: v(src) = v(ref) plus the integral of servo_gm*(v(out) - target)/servo_c
 * The correction is limited to +/-servo_span, because an unlimited servo lets the operating
 * point settle on a nonphysical branch with the input pair's gate hundreds of volts away.
@@ -50,7 +63,8 @@ Bsrc src 0 v = v(ref) + servo_span*tanh(v(state)/servo_span)
 * side a, low end of the window
 Vref_al ref_al 0 {alpha_low*vdd}
 Vtarget_al target_al 0 {window_a_low*vdd}
-Xota_al ref_al inm_al out_al vdd 0 en ota_pin
+Xref_al ref_al inp_al 0 reference rsource={rsource_a}
+Xota_al inp_al inm_al out_al vdd 0 en ota_pin
 Vinj_al fb_al out_al dc 0 ac 0
 Iinj_al 0 fb_al dc 0 ac 0
 Xnet_al fb_al inm_al src_al integrator_network
@@ -60,7 +74,8 @@ Xservo_al out_al target_al ref_al src_al servo
 * side a, high end
 Vref_ah ref_ah 0 {alpha_high*vdd}
 Vtarget_ah target_ah 0 {window_a_high*vdd}
-Xota_ah ref_ah inm_ah out_ah vdd 0 en ota_pin
+Xref_ah ref_ah inp_ah 0 reference rsource={rsource_a}
+Xota_ah inp_ah inm_ah out_ah vdd 0 en ota_pin
 Vinj_ah fb_ah out_ah dc 0 ac 0
 Iinj_ah 0 fb_ah dc 0 ac 0
 Xnet_ah fb_ah inm_ah src_ah integrator_network
@@ -70,7 +85,8 @@ Xservo_ah out_ah target_ah ref_ah src_ah servo
 * side b, low end
 Vref_bl ref_bl 0 {(1 - alpha_high)*vdd}
 Vtarget_bl target_bl 0 {window_b_low*vdd}
-Xota_bl ref_bl inm_bl out_bl vdd 0 en ota_nin
+Xref_bl ref_bl inp_bl vdd reference rsource={rsource_b}
+Xota_bl inp_bl inm_bl out_bl vdd 0 en ota_nin
 Vinj_bl fb_bl out_bl dc 0 ac 0
 Iinj_bl 0 fb_bl dc 0 ac 0
 Xnet_bl fb_bl inm_bl src_bl integrator_network
@@ -80,16 +96,61 @@ Xservo_bl out_bl target_bl ref_bl src_bl servo
 * side b, high end
 Vref_bh ref_bh 0 {(1 - alpha_low)*vdd}
 Vtarget_bh target_bh 0 {window_b_high*vdd}
-Xota_bh ref_bh inm_bh out_bh vdd 0 en ota_nin
+Xref_bh ref_bh inp_bh vdd reference rsource={rsource_b}
+Xota_bh inp_bh inm_bh out_bh vdd 0 en ota_nin
 Vinj_bh fb_bh out_bh dc 0 ac 0
 Iinj_bh 0 fb_bh dc 0 ac 0
 Xnet_bh fb_bh inm_bh src_bh integrator_network
 Xcomp_bh fb_bh target_bh cout_bh vdd 0 en comp_pin
 Xservo_bh out_bh target_bh ref_bh src_bh servo
 
+* side a, low end of the window, least source
+Vref_als ref_als 0 {alpha_low*vdd}
+Vtarget_als target_als 0 {window_a_low*vdd}
+Xref_als ref_als inp_als 0 reference rsource={rsource_a_least}
+Xota_als inp_als inm_als out_als vdd 0 en ota_pin
+Vinj_als fb_als out_als dc 0 ac 0
+Iinj_als 0 fb_als dc 0 ac 0
+Xnet_als fb_als inm_als src_als integrator_network
+Xcomp_als fb_als target_als cout_als vdd 0 en comp_nin
+Xservo_als out_als target_als ref_als src_als servo
+
+* side a, high end, least source
+Vref_ahs ref_ahs 0 {alpha_high*vdd}
+Vtarget_ahs target_ahs 0 {window_a_high*vdd}
+Xref_ahs ref_ahs inp_ahs 0 reference rsource={rsource_a_least}
+Xota_ahs inp_ahs inm_ahs out_ahs vdd 0 en ota_pin
+Vinj_ahs fb_ahs out_ahs dc 0 ac 0
+Iinj_ahs 0 fb_ahs dc 0 ac 0
+Xnet_ahs fb_ahs inm_ahs src_ahs integrator_network
+Xcomp_ahs fb_ahs target_ahs cout_ahs vdd 0 en comp_nin
+Xservo_ahs out_ahs target_ahs ref_ahs src_ahs servo
+
+* side b, low end, least source
+Vref_bls ref_bls 0 {(1 - alpha_high)*vdd}
+Vtarget_bls target_bls 0 {window_b_low*vdd}
+Xref_bls ref_bls inp_bls vdd reference rsource={rsource_b_least}
+Xota_bls inp_bls inm_bls out_bls vdd 0 en ota_nin
+Vinj_bls fb_bls out_bls dc 0 ac 0
+Iinj_bls 0 fb_bls dc 0 ac 0
+Xnet_bls fb_bls inm_bls src_bls integrator_network
+Xcomp_bls fb_bls target_bls cout_bls vdd 0 en comp_pin
+Xservo_bls out_bls target_bls ref_bls src_bls servo
+
+* side b, high end, least source
+Vref_bhs ref_bhs 0 {(1 - alpha_low)*vdd}
+Vtarget_bhs target_bhs 0 {window_b_high*vdd}
+Xref_bhs ref_bhs inp_bhs vdd reference rsource={rsource_b_least}
+Xota_bhs inp_bhs inm_bhs out_bhs vdd 0 en ota_nin
+Vinj_bhs fb_bhs out_bhs dc 0 ac 0
+Iinj_bhs 0 fb_bhs dc 0 ac 0
+Xnet_bhs fb_bhs inm_bhs src_bhs integrator_network
+Xcomp_bhs fb_bhs target_bhs cout_bhs vdd 0 en comp_pin
+Xservo_bhs out_bhs target_bhs ref_bhs src_bhs servo
+
 .control
 op
-foreach loop al ah bl bh
+foreach loop al ah bl bh als ahs bls bhs
   let vc_$loop = v(out_$loop)
   let target_$loop = v(target_$loop)
   let offset_$loop = v(src_$loop) - v(ref_$loop)
@@ -102,13 +163,17 @@ let low_bl = v(wb_low)
 let high_bl = v(wb_high)
 let low_bh = v(wb_low)
 let high_bh = v(wb_high)
+foreach loop al ah bl bh
+  let low_{$loop}s = low_$loop
+  let high_{$loop}s = high_$loop
+end
 
 * voltage injection, then current injection
-foreach loop al ah bl bh
+foreach loop al ah bl bh als ahs bls bhs
   alter vinj_$loop acmag = 1
 end
 ac dec 100 1k 10g
-foreach loop al ah bl bh
+foreach loop al ah bl bh als ahs bls bhs
   alter vinj_$loop acmag = 0
   alter iinj_$loop acmag = 1
 end
@@ -116,7 +181,7 @@ ac dec 100 1k 10g
 
 * Middlebrook's combination of the two runs, written without divisions by the forward
 * current, which is zero where the OTA output is an ideal source
-foreach loop al ah bl bh
+foreach loop al ah bl bh als ahs bls bhs
   let vr = ac1.v(out_$loop)
   let vf = ac1.v(fb_$loop)
   let ir = i(vinj_$loop)

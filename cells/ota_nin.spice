@@ -113,17 +113,17 @@ XMN7_3 out bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.3
 XD_ntail_8 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.34 as=0.34 pd=2.34 ps=2.34
 
 * output stage
-* MP6 has the mirror's length and is sized so that o1 sits at d1 over temperature;
-* a shorter device drifts apart at fs and 125 C, where the PMOS threshold nearly vanishes.
-* RZ is two halves in series.
-XD_psecond_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_0 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_1 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_2 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_3 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_4 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMP6_5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XD_psecond_7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
+* MP6 has the mirror's length, and its current density lies above the mirror's by the step
+* that puts o1 on d1. At fs and 125 C the mirror runs at a Vsd of about four thermal voltages,
+* where a few mV between o1 and d1 unbalance MP3 and MP4 by percents. RZ is two halves in series.
+XD_psecond_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_0 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_1 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_2 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_3 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_4 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XMP6_5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
+XD_psecond_7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.527 as=0.527 pd=3.44 ps=3.44
 XD_rzero_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=5
 XRZ_A_0 cz rz_a_1 vss sky130_fd_pr__res_high_po_0p35 l=5
 XRZ_A_1 rz_a_1 rz_mid vss sky130_fd_pr__res_high_po_0p35 l=5

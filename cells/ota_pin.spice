@@ -118,14 +118,16 @@ XMP7_5 out bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=0.68 as=0.68 pd=4.3
 XD_ptail_11 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=0.68 as=0.68 pd=4.34 ps=4.34
 
 * output stage
-* MN6 is sized so that o1 sits at d1 over temperature, which keeps the systematic offset
-* within 0.3 mV from -40 to 125 C. RZ is two halves in series.
-XD_nsecond_0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XMN6_0 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XMN6_1 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XMN6_2 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XMN6_3 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
-XD_nsecond_5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.34 as=0.34 pd=2.34 ps=2.34
+* MN6 has the mirror's length, and its current density lies above the mirror's by the step
+* that puts o1 on d1. The drop on R3 follows absolute temperature under the constant-gm bias,
+* and so does that step in weak inversion. With o1 above d1, MP2 runs out of drain headroom at
+* fs, 125 C and the lowest reference. RZ is two halves in series.
+XD_nsecond_0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
+XMN6_0 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
+XMN6_1 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
+XMN6_2 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
+XMN6_3 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
+XD_nsecond_5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=0.595 as=0.595 pd=3.84 ps=3.84
 XD_rzero_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=5
 XRZ_A_0 cz rz_a_1 vss sky130_fd_pr__res_high_po_0p35 l=5
 XRZ_A_1 rz_a_1 rz_mid vss sky130_fd_pr__res_high_po_0p35 l=5

@@ -5,6 +5,12 @@ Before any design work the plan was taken apart by three readers who had no part
 
 A second set of four cases came later, again found by reading the plan and the specification. We ran the switch-overlap case in an ideal-element deck, ``benches/ideal/overlap.sp`` (ideal switches, comparators and integrators at n = 6, alpha = 0.25, (R1+R2)C = 13.9 ns and 1.5 V), whose period of 31.257 ns lies 0.003 % from the periodic steady-state solution. The bias and lowest-alpha cases were checked with hand calculations from the plan's numbers, and the sign case against the bench convention. All four held for the plan and are rows 8 to 11. Where a row's test belongs to a later step of the plan's order of work, the row names that step.
 
+The last seven rows are the integrator OTAs' offset over temperature and the loop bench's
+reference, found on the built OTAs, and what a reader found in the plan change on the
+reference source, given only the specification and the changed plan. That reader worked from hand calculations and single-device runs of
+the kit, repeated the string and tree figures within 0.5 kOhm, and did not run the extracted
+OTAs.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 8 34 24
@@ -21,29 +27,29 @@ A second set of four cases came later, again found by reading the plan and the s
      - High
      - Every trimmed-frequency deck needs two 1 us windows within 0.03 % or prints a failing figure at its time cap. It prints ``v(vca)`` at the start, because ngspice drops an ``.ic`` on a missing net without a message, and chains its search from the previous end state. Rint Cint is as small as the ripple allows.
      - The ideal-element benches show the settling time and the ripple (``python -m lugworm.sizing.ideal``, run in ``make check``). A unit case with a too-short window must fail, and an ss, -40 C ``freq`` run started 50 mV off must agree with a seeded run within 0.05 % (the whole-schematic step).
-   * - The comparator common-mode table left out the delay. The threshold sits below the peak by the slope times the comparator delay plus about 1 ns of latch and drivers, so ``vca`` spans 0.525 to 0.72 vdd and ``vcb`` 0.28 to 0.475 vdd. At ss, -40 C, 1.35 V and the lowest alpha, ``vca`` is 0.71 V and a 4/0.35 NMOS pair at 5 uA leaves its tail 90 mV (87 mV on the PMOS side), so the delay runs away.
+   * - The comparator common-mode table left out the delay. The threshold sits below the peak by the slope times the comparator delay plus about 1 ns of latch and drivers, so on the plan's first-cut core, which has no Rint, ``vca`` spans 0.525 to 0.72 vdd and ``vcb`` 0.28 to 0.475 vdd over the fine trim window and total delays up to T/8. At ss, -40 C, 1.35 V and the lowest alpha, ``vca`` is 0.71 V and a 4/0.35 NMOS pair at 5 uA leaves its tail 90 mV (87 mV on the PMOS side), so the delay runs away.
      - Medium
-     - The table is corrected, both pairs are about 20/0.35 (about 160 mV for the tail), and the delay budget (3.0 to 5.3 ns) comes from the pair headroom at the slowest crossing. The crossings include ss, -40 C, 1.35 V with res and cap high.
+     - The table is corrected, and the delay budget comes from the pair headroom at the slowest crossing. On the chosen core, with Rint, ``vca`` spans 0.519 to 0.701 vdd and ``vcb`` 0.299 to 0.481 vdd (``python -m lugworm.sizing.choice``), the window of the OTA and comparator notes and of the loop bench. Both pairs were first set at about 20/0.35, which holds for the NMOS pair only. On a 40/1 tail at sf and -40 C a PMOS pair of 20/0.35 keeps 2 mV of tail margin at 5 uA and -38 mV at 10 uA, so ``comp_pin`` is drawn at 40/0.35 per device and ``comp_nin`` at 20/0.35, both on 10 uA. Their comparator shares are 3.65 ns (sf) and 4.62 ns (fs) (``python -m lugworm.sizing.budgets headroom build/sizing/headroom``, see the sizing notes). The crossings include ss, -40 C, 1.35 V with res and cap high.
      - A comparator delay sweep over 0.45 to 0.75 vdd of common mode at ss, -40 C and 1.35 V (the comparator and switch step), and the lowest-alpha crossing run of the last row (the crossings step).
    * - The thesis's Rint correction was applied to the charge phase only. Rint returns to the OTA virtual ground at ``vref``, so its mean current is zero and Rint = 14.4 (R1+R2) moves the period by 0.02 %. The wrong correction moves the solved (R1+R2)C by 1.4 % and breaks the 1 % match of the sizing use case.
      - Medium
      - The solver models Rint to ``vref`` in both phases, and Rint is sized for settling and ripple only.
      - The solver against the ideal-element bench at three alphas, and at Rint of 14.4 and 3 times (R1+R2) within 0.1 % (``python -m lugworm.sizing.ideal``, run in ``make check``).
-   * - The matching rows cannot see layout faults. The kit has no gradient model, so a pair drawn AABB reads 0 mV like ABBA. A cell without MOS is extracted without resistance, so four extra ``li1`` squares in one branch of a resistor array (49 ohm, 1.9 % of a 2.59 kOhm unit) read 0.0 % against a 0.1 % limit.
+   * - The matching rows cannot see layout faults. The kit has no gradient model, so a pair drawn AABB reads 0 mV like ABBA. The plan took a cell without MOS to be extracted without resistance, so that four extra ``li1`` squares in one branch of a resistor array (49 ohm, 1.9 % of a 2.59 kOhm unit) would read 0.0 % against a 0.1 % limit.
      - Medium
-     - The structure check also compares unit centroids and the interleave pattern with the generator's description, and the wiring resistance of matched branches where Magic extracts none. The pair and the mirror are extracted with ``rc`` parasitics.
+     - The structure check also compares unit centroids and the interleave pattern with the generator's description, and the wiring resistance of matched branches. The pair and the mirror are extracted with ``rc`` parasitics.
      - The structure check in ``make check``, and the planted faults ``pair_units_swapped`` and ``li1_jumper`` (with ``guard_ring_removed`` and ``dummy_removed``), each of which fails it in the primitives configuration. Magic did extract wiring resistance on our resistor arrays, so they use ``rc`` too, and the ``li1_jumper`` fault also moves the resistor ratio figure.
-   * - PMOS switches leak when hot. At Vsd = 0.8 V and L = 0.35 um, ``pfet_01v8_lvt`` leaks 60 nA/um at tt and 125 C and 296 nA/um at ff and 125 C, against 0.15 nA/um for the NMOS. A plain 28 um S1b puts 1.7 uA into R2b (57.9 kOhm), lifts the charge asymptote by 97 mV and moves the frequency by -6 % at tt and -31 % at ff, against the 3 % drift limit. The range switches and trim trees leak the same way.
+   * - PMOS switches leak when hot. At Vsd = 0.8 V and L = 0.35 um, ``pfet_01v8_lvt`` leaks 60 nA/um at tt and 125 C and 296 nA/um at ff and 125 C, against 0.15 nA/um for the NMOS. The worst PMOS corner is fs and 125 C, with 546 nA/um (``python -m lugworm.sizing.budgets leakage build/sizing/leakage``, see the sizing notes). A plain 28 um S1b puts 1.7 uA into R2b (57.9 kOhm), lifts the charge asymptote by 97 mV and moves the frequency by -6 % at tt and -31 % at ff, against the 3 % drift limit. The range switches and trim trees leak the same way.
      - High
-     - Every switch on the timing path or the reference keeps its off current at ff and 125 C times the resistance it feeds below 3 mV. S1b and every PMOS like it is a T-switch whose middle node is held at ``vss`` while off, the trim trees use L of at least 1 um, no timing node floats, and S1 is sized for the drift of its resistance.
-     - The drift row at tt and at the hot corners (the whole-schematic step), the trim row of the crossings (the crossings step), and a hand check of the extracted S1b off current at ff and 125 C times R2b against the drift bench's shift at 125 C (the whole-layout step).
+     - Every switch on the timing path or the reference keeps its off current at fs and 125 C times the resistance it feeds below 3 mV. S1b and every PMOS like it is a T-switch whose middle node is held at ``vss`` while off, the trim trees use L of at least 1 um, no timing node floats, and S1 is sized for the drift of its resistance.
+     - The drift row at tt and at the hot corners (the whole-schematic step), the trim row of the crossings (the crossings step), and a hand check of the extracted S1b off current at fs and 125 C times R2b against the drift bench's shift at 125 C (the whole-layout step).
    * - The CI time budget did not close. Counting runs, the oscillator part of the short form took 44 to 73 min against its 40 min slot, and CI 60 to 89 min against 60, at 10 us per transient and 0.33 s per period for a 490-MOSFET stand-in deck (0.6 s with ``reltol=1e-4``).
      - High
      - The mismatch row uses a search-only ``trim`` bench (changed in the locked limits). The search is chained and takes at most three runs from a predicted code, a run outside the trim span stops at once, the jitter bench is bounded to 100 periods, and Rint Cint is chosen for fast settling. The budget is kept as runs times measured cost.
      - A timed run of the short-form oscillator configuration on 8 cores, summing the per-run times in signoff's logs against 40 min, on the first whole layout (the whole-layout step) and again at every landing that changes a bench.
    * - The plan turns every PMOS switch on before the NMOS turns off, so with an overlap d each side charges for T/2 - d and discharges for T/2 + d, which the loop cannot absorb. In the ideal-element deck the period grows by 6.40 d (+2.05 % at 0.1 ns, +6.06 % at 0.3 ns), as predicted from the mean condition. A 25 % change of a 0.3 ns overlap over supply uses the whole 1.5 % supply row, and the 1 % drift margin allows about 50 ps.
      - High
-     - S1a and S1b switch on the same edge of ``ssc``, and S2a and S2b overlap their S1 on both edges. In the deck this moves the period by 0.001 % at 0.3 ns of S2 overlap, and by less than 0.001 % with S1a 0.2 ns late inside that overlap. What remains is the on-time error of each S1 (turn-off minus turn-on delay from ``ssc``), which moves the period by 3.2 d per switch (+1.03 % at 0.1 ns on S1a alone). A gap between S2 off and S1 on costs about 0.8 % per ns. The switches and the latch are not built yet.
+     - S1a and S1b are driven from one node, ``sd1``, so that one turns on on the edge that turns the other off, and S2a and S2b overlap their S1 on both edges. This is the switching order of the changes to the plan, which replaced the first form of this fix (S1a and S1b on the same edge of ``ssc``). The deck's same-edge mode drives both S1 from ``ssc`` through equal delays, as ``sd1`` does, so its figures hold for the order now in the plan. In the deck this moves the period by 0.001 % at 0.3 ns of S2 overlap, and by less than 0.001 % with S1a 0.2 ns late inside that overlap. What remains is the on-time error of each S1 (turn-off minus turn-on delay from ``sd1``), which moves the period by 3.2 d per switch (+1.03 % at 0.1 ns on S1a alone). A gap between S2 off and S1 on costs about 0.8 % per ns. The switches and the latch are not built yet.
      - The ideal-element deck for the rule. The change of S1 on-time over 1.35 to 1.65 V and -40 to 125 C on the switch drivers (the comparator and switch step), then the supply-shift and drift rows.
    * - The pair offset, mirror error, trim error, drift and supply-shift rows have only a max, so a signed figure of -2 mV or -4 % would meet them. Printing magnitudes instead makes the spread of a figure with a mean near zero read 0.60 of its true sigma.
      - Medium
@@ -301,3 +307,71 @@ mutations (seven caught), found five defects in the matched primitives.
        name. Over 100 samples the pairs' sigma is 0.73 to 1.11 of A sqrt(2)/sqrt(WL).
      - The stretch rows in ``signoff run signoff/primitives.toml``, and the primitives notes,
        Mismatch.
+   * - ``ota_nin`` at fs, 125 C and 1.35 V: MP4 had 0.099 V of Vsd against 0.088 V of Vdsat,
+       carried 3.8 % less than MP3, and the input offset moved by 1.41 mV from -40 to 125 C,
+       about 1 % of frequency against the drift budget's 0.3 % line for the OTAs. The OTA notes
+       had left the cause open.
+     - High
+     - The cause is ``o1`` sitting 26 mV above ``d1`` at fs and 125 C. MP6 (24/1) ran at 3.55
+       times the mirror's current density, whose step in gate voltage fell short of the drop
+       on R4, and at four thermal voltages of Vsd that difference unbalances the mirror by
+       percents. MP6 is now 18.6/1, which puts ``o1`` on ``d1``. The mirror and the pair keep
+       their sizes: a narrower mirror (8/1 with MP6 6/1) raised the mirror's gate voltage at
+       sf and -40 C as well and left the pair 57 mV of drain voltage at the top of the
+       reference range (47 dB, 1.7 mV), and longer mirrors or pairs of 12/4 to 20/4 met the
+       line but raised the offset sigma to 1.58 to 1.73 mV (100 samples, against 1.44 mV).
+     - ``ota_nin_offset_change`` in ``signoff/vaf_osc.design.toml`` (all three oscillator
+       configurations), the fault ``ota_nin_r4_left_out``, ``tests/test_offset_bench.py``,
+       and the OTA notes, Results.
+   * - ``ota_pin`` at fs, 125 C, 1.35 V and the lowest reference: MP2 had 0.173 V of Vsd against
+       0.117 V of Vdsat, the gain fell to 59 dB, and the offset moved from 0.82 to 2.31 mV over
+       temperature. The notes gave gain and offset at mid-window only.
+     - High
+     - ``o1`` sat 50 mV above ``d1``, because MN6 (8/0.5) had neither the mirror's length nor
+       its density step, so MP2 had 50 mV less drain voltage than MP1. MN6 is now 14/1, which
+       lowers ``o1`` onto ``d1``: MP2's Vsd at that corner rose from 0.169 to 0.209 V and the
+       gain from 57.2 to 62.8 dB. Halving R3 and R4 as well met the line with more room
+       (0.05 %) but raised the offset sigma from 1.50 to 1.70 mV (100 samples) and was not
+       taken. The OTA notes now give gain and offset at both window ends.
+     - ``ota_pin_offset_change`` in ``signoff/vaf_osc.design.toml``, and
+       ``python -m lugworm.ota_char char``, which reports both window ends.
+   * - The loop bench fed ``inp`` from an ideal source. Through 100 kOhm, the source the trim
+       tree will present, the extracted margin of ``ota_nin`` at ff, 27 C and 1.65 V fell from
+       57.39 to 50.82 deg.
+     - High
+     - Each reference node carries 0.5 pF of MiM to its nearer rail, and the loop bench
+       probes each window end at the least and the largest source that the planned string
+       and tree present (``python -m lugworm.sizing.budgets source``). Swept from 0 to the
+       largest, the margin dips by about 1 deg near 20 kOhm, below any source the tree can
+       present, and rises above it. The capacitor and the resistance range are in the
+       changes to the plan, Reference source and decoupling.
+     - The phase-margin row in all three oscillator configurations, the sweep in the changes
+       to the plan, and ``tests/test_budgets.py`` for the source budget.
+   * - The plan change above first put the loop bench at the largest source alone. With the
+       capacitor the margin rises with the source above about 50 kOhm, so the largest is the
+       kindest case: at ff_rc_low it read 0.98 deg (``ota_pin``) and 0.86 deg (``ota_nin``)
+       above the least source of each side.
+     - Medium
+     - The bench probes both the least and the largest source of each side, and the plan
+       asks for the sweep again when a tree of lower resistance or a smaller capacitor is
+       chosen.
+     - The phase-margin row, on the least-source loops.
+   * - The plan's 3 mV leakage line, applied to a reference node, allows 1.96 % of frequency
+       at 1.35 V. The tree as planned leaks -47.8 uV into ``inp`` at sf, 125 C and 1.35 V
+       (0.031 %), but the rule would pass a far worse one.
+     - Low
+     - The reference nodes get a line of their own, 0.3 mV (0.2 % of frequency) at fs and
+       125 C, in the changes to the plan.
+     - A leakage run of the built tree (the trim step).
+   * - A reference capacitor that starts discharged (a string gated by ``en``, or a search
+       chained with ``uic``) kicks ``vcb`` by about 0.18 V and settles with up to 0.28 us.
+       By hand the start-up still ends near 12 us against 20 us.
+     - Low
+     - The plan asks the start-up bench to begin from discharged references when the string
+       is gated, and the searches to chain with ``.ic`` only.
+     - The start-up and trimmed-frequency benches (the whole-schematic step).
+   * - The 485 kOhm source puts about 90 uV rms of kT/C noise on ``vrefb``, which reaches
+       ``vc`` above 1/(2 pi Rint Cint) and moves the threshold by about 2.6 ps per side.
+     - Low
+     - None for the binding rows.
+     - The jitter bench, a stretch row, keeps the string and tree as devices.

@@ -12,8 +12,8 @@ switched off by pulling its gate to the rail.
 Each OTA carries its own bias, a constant-gm reference whose current is set by a
 ``res_high_po`` resistor, so the loop bench holds the bias generator with its supply,
 temperature and process dependence. In a constant-gm reference the transconductance follows
-1/Rs, and the OTAs' unity-gain frequency stays within 14.9 to 22.1 MHz over the corners
-below. The start-up pull-up has its gate on ``bn``, so it is fully on while the reference is
+1/Rs, and the OTAs' unity-gain frequency stays within 14.5 to 21.3 MHz over the corners
+below with typical passives, and within 11.6 to 26.9 MHz with the passive corners. The start-up pull-up has its gate on ``bn``, so it is fully on while the reference is
 dead and carries about 0.13 uA once it runs.
 
 Circuits
@@ -21,15 +21,18 @@ Circuits
 
 The first stage is a five-transistor stage with resistor degeneration in its mirror. The
 mirror's own mismatch is then divided by 1 + gm R, which is what lets the offset budget close
-without a large, slow mirror. The second-stage input device is sized so that ``o1`` sits at
-the mirror's diode voltage over temperature, which keeps the systematic offset flat. The
+without a large, slow mirror. The second-stage input device has the mirror's length, and its
+current density lies above the mirror's by the step that puts ``o1`` on the mirror's diode
+node ``d1``. Under the constant-gm bias the drop on R3 follows absolute temperature, and so
+does that step while both devices are in weak inversion, so ``o1`` stays on ``d1`` over
+temperature and both mirror devices and both pair devices keep equal drain voltages. The
 PMOS pair of ``ota_pin`` has its n-well on ``vdd``. The body effect lifts the tail by about
 0.1 V, and without it the pair leaves saturation at fs, 125 C and the lowest reference,
 where the PMOS threshold nearly vanishes.
 
 Sizes are W/L in um. Resistors are ``res_high_po_0p35`` units in series (about 1 kOhm per um
 of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1``. The currents are drain currents summed over the fingers, as
-``python -m lugworm.ota char build/ota`` prints them for tt, 27 C and 1.5 V.
+``python -m lugworm.ota_char char build/ota`` prints them for tt, 27 C and 1.5 V.
 
 .. list-table:: ``ota_pin``
    :header-rows: 1
@@ -67,7 +70,7 @@ of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1
      - degenerated mirror
      -
    * - MN6, MP7
-     - nfet 8/0.5, pfet 24/2
+     - nfet 14/1, pfet 24/2
      - second stage
      - 4.26 uA
    * - CC, RZ
@@ -103,7 +106,7 @@ of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1
      - degenerated mirror
      -
    * - MP6, MN7
-     - pfet 24/1, nfet 8/2
+     - pfet 18/1, nfet 8/2
      - second stage
      - 4.12 uA
    * - CC, RZ
@@ -142,6 +145,13 @@ gains are combined as in Middlebrook's method, T = (Tv Ti - 1)/(Tv + Ti + 2), wr
 deck without dividing by the forward current so that an ideal output stage does not break it.
 The phase margin is the lowest over all falling unity crossings.
 
+The reference reaches ``inp`` as it will in the oscillator, through a string tap and one
+path of its trim tree, with the reference node's MiM decoupling capacitor of 15.8 x 15.8 um
+(0.5 pF) to the nearer rail. The bench holds each side at the largest source resistance that
+the planned string and tree present (``rsource_a`` = 230 kOhm, ``rsource_b`` = 490 kOhm, from
+``python -m lugworm.sizing.budgets source``). The changes to the plan give the sweep over the
+whole range of resistance that chose the capacitor.
+
 .. list-table:: Figures of the loop bench
    :header-rows: 1
 
@@ -170,15 +180,64 @@ read 0.
 Results
 -------
 
-The open-loop figures come from ``python -m lugworm.ota char build/ota``, which holds the
-output at mid-window with a DC servo and loads it with 150 fF, at the five process corners,
--40, 27 and 125 C and 1.35 and 1.65 V, plus tt at 27 C and 1.5 V (62 runs). The swing is the
-output range over which the DC gain stays within 6 dB of its peak. Offsets come from
-``python -m lugworm.ota offset build/ota`` with the kit's ``tt_mm`` section and fixed seeds,
-and the schematic phase margins from ``signoff sim signoff/vaf_osc_full.toml loop --schematic
---at temp=-40,27,125 --at vdd=1.35,1.5,1.65``: the five corners of the full configuration,
-each passive corner with its transistor corner, at every temperature and supply (45 runs,
-180 values).
+The open-loop figures come from ``python -m lugworm.ota_char char build/ota --passives typ low
+high``. It holds the output with a DC servo at each end of the window, with the reference
+that goes with that end (as in the loop bench), and loads it with 150 fF. It runs the five
+process corners with typical, low and high passives at -40, 27 and 125 C and 1.35 and 1.65 V,
+plus tt at 27 C and 1.5 V (183 runs for each OTA). The swing is the output range over which the DC gain
+stays within 6 dB of its peak. The offset change is the change from -40 to 125 C at a fixed
+corner, supply and window end, and its share of frequency is 9.13 times the change over vdd.
+Offset sigmas come from ``python -m lugworm.ota_char offset build/ota --samples 200
+--first-seed 1001`` with the kit's ``tt_mm`` section, at mid-window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ota_pin``, low end
+     - ``ota_pin``, high end
+     - ``ota_nin``, low end
+     - ``ota_nin``, high end
+   * - Output, reference (vdd)
+     - 0.519, 0.236
+     - 0.701, 0.264
+     - 0.299, 0.736
+     - 0.481, 0.764
+   * - DC gain, tt 27 C 1.5 V
+     - 74.2 dB
+     - 73.7 dB
+     - 67.9 dB
+     - 67.9 dB
+   * - DC gain, least (fs, 125 C, 1.35 V)
+     - 61.9 dB (low passives)
+     - 63.3 dB (low passives)
+     - 55.5 dB (high passives)
+     - 56.5 dB (high passives)
+   * - Unity-gain frequency with 150 fF, tt
+     - 17.3 MHz
+     - 17.2 MHz
+     - 17.7 MHz
+     - 18.0 MHz
+   * - Unity-gain frequency, least (high passives, 1.35 V)
+     - 11.7 MHz (ff, -40 C)
+     - 11.6 MHz (ff, -40 C)
+     - 11.8 MHz (ff, 125 C)
+     - 12.0 MHz (ff, 125 C)
+   * - Systematic input offset, tt 27 C 1.5 V
+     - 0.11 mV
+     - 0.06 mV
+     - 0.02 mV
+     - -0.08 mV
+   * - Systematic input offset over all corners
+     - -0.03 to 0.34 mV
+     - -0.08 to 0.21 mV
+     - -0.28 to 0.69 mV
+     - -0.64 to 0.29 mV
+   * - Offset change from -40 to 125 C, largest
+     - -0.13 mV, 0.09 % (ss, low passives, 1.35 V)
+     - -0.14 mV, 0.10 % (ss, low passives, 1.35 V)
+     - +0.42 mV, 0.23 % (fs, high passives, 1.65 V)
+     - -0.35 mV, 0.24 % (fs, low passives, 1.35 V)
 
 .. list-table::
    :header-rows: 1
@@ -186,72 +245,89 @@ each passive corner with its transistor corner, at every temperature and supply 
    * - Figure
      - ``ota_pin``
      - ``ota_nin``
-   * - DC gain, tt 27 C 1.5 V
-     - 74.3 dB
-     - 66.9 dB
-   * - DC gain, least
-     - 60.7 dB (fs, 125 C, 1.35 V)
-     - 54.1 dB (fs, 125 C, 1.35 V)
-   * - Unity-gain frequency with 150 fF, tt
-     - 18.2 MHz
-     - 18.4 MHz
-   * - Unity-gain frequency, least
-     - 15.4 MHz (ff, -40 C, 1.35 V)
-     - 14.9 MHz (ff, 125 C, 1.35 V)
-   * - Loop phase margin on the schematic, tt 27 C 1.5 V
-     - 74.2 deg at 5.7 MHz
-     - 66.6 deg at 9.3 MHz
-   * - Loop phase margin on the schematic, least
-     - 70.1 deg (sf_rc_low, 125 C, 1.65 V)
-     - 64.0 deg (ff_rc_low, 27 C, 1.65 V)
-   * - Output swing, narrowest
-     - 0.153 (fs) to 0.786 vdd (ss), both at 125 C and 1.35 V
-     - 0.162 (fs) to 0.789 vdd (ss), both at 125 C and 1.35 V
+   * - Output swing, narrowest (both ends alike within 0.002 vdd)
+     - 0.140 (fs, low passives) to 0.774 vdd (ss, low passives), both at 125 C and 1.35 V
+     - 0.167 (fs, low passives) to 0.753 vdd (ss, low passives), both at 125 C and 1.35 V
    * - Supply current, tt 27 C 1.5 V
      - 9.04 uA
-     - 9.18 uA
+     - 9.17 uA
    * - Supply current, largest
-     - 12.29 uA (ss, 125 C, 1.65 V)
-     - 11.79 uA (fs, 125 C, 1.65 V)
-   * - Systematic input offset over all corners
-     - 0.30 to 1.89 mV
-     - -0.03 to 1.60 mV
-   * - Offset sigma, 30 samples (seeds 1 to 30)
-     - 1.74 mV
-     - 1.94 mV
+     - 14.93 uA (ss, low passives, 125 C, 1.65 V)
+     - 14.03 uA (fs, low passives, 125 C, 1.65 V)
    * - Offset sigma, 200 samples (seeds 1001 to 1200)
-     - 1.35 mV
-     - 1.39 mV
+     - 1.38 mV
+     - 1.41 mV
 
 The swing covers the threshold window at every corner. Both OTAs together with their
-references draw 18.2 uA at tt, against 30 uA for the two OTAs and 10 uA for the bias in the
-plan's current budget. At a fixed process corner and supply, the systematic offset moves from
--40 to 125 C by up to 1.12 mV in ``ota_pin`` (fs, 1.35 V) and 1.25 mV in ``ota_nin`` (fs,
-1.65 V), where the gain of ``ota_nin`` falls to 54 dB. At the period's sensitivity of 9.1 per
-unit alpha, 1.25 mV at 1.65 V is 0.69 % of frequency.
+references draw 18.2 uA at tt. The supply current rises with the low passive corner, because
+the reference current follows 1/Rs.
 
-The 30-sample spreads scatter: with the same command, seeds 101 to 130 gave 1.25 and 1.29 mV,
-seeds 1001 to 1030 gave 1.20 and 1.26 mV, and seeds 5001 to 5030 gave 1.37 and 1.30 mV
-(``ota_pin`` first). The 200-sample figures are the ones to budget with.
+The second-stage input devices were resized for the offset change (MN6 from 8/0.5 to 14/1,
+MP6 from 24/1 to 18.6/1). Before, ``o1`` sat above ``d1`` at fs and 125 C, by 50 mV in
+``ota_pin`` and 26 mV in ``ota_nin``. In ``ota_pin`` that left MP2 0.169 V of Vsd against
+0.219 V for MP1, and in ``ota_nin`` it unbalanced a mirror that runs at about four thermal
+voltages of Vsd there. The offsets then moved by 2.09 and 1.44 mV over temperature (1.41 % and
+0.80 % of frequency, same command on the earlier cells, typical passives). The mirror of
+``ota_nin`` still runs at 0.129 (MP4) and 0.136 V (MP3) of Vsd at fs, 125 C, 1.35 V and the
+low end, which holds its gain to 55.5 dB there.
+A narrower mirror would raise that, but it raises the mirror's gate voltage at sf and -40 C
+as well and takes the drain headroom of the input pair at the top of the reference range
+(design review).
 
-``python -m lugworm.ota ramp build/ota`` ramps the supply from 0 V in 10 us with ``en`` low,
+Offset change bench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/offset.sp`` holds both OTAs at both ends of their windows with the same servo and
+runs the operating point at -40 C and then at 125 C, so one run gives the change at the
+corner's process, passives and supply. It prints each end's offsets and change, and each
+OTA's worse end as ``pin_change_pct`` and ``nin_change_pct``, which the project's own rows in
+``signoff/vaf_osc.design.toml`` hold at 0.3 %. That is the drift budget's line for the
+comparators, the OTAs' offset drift and the ripple shape together. Each OTA is charged the
+whole period's sensitivity, although its offset moves only its own half period, so the two
+together stay within the line.
+
+``tests/test_offset_bench.py`` runs the bench on macromodels whose offset moves by a set
+amount per kelvin: a change of 0.301 % reads 0.301 %, a falling offset reads like a rising one,
+and in three cases that put the worse end at each end of each side the bench picks it. On
+the drawn schematics at fs, 1.35 V and typical passives the bench read 0.2697 and 0.3370 mV
+for ``ota_pin`` at the low end, and separate runs of the characterisation at -40 and 125 C
+read 0.270 and 0.337 mV.
+
+.. list-table:: Offset change rows, extracted
+   :header-rows: 1
+
+   * - Run
+     - ``ota_pin``
+     - ``ota_nin``
+   * - ``signoff run signoff/vaf_osc.toml``
+     - SHORT_PIN
+     - SHORT_NIN
+   * - ``signoff run signoff/vaf_osc_full.toml --only spec``
+     - 0.088 % (sf_rc_low, 1.35 V)
+     - 0.231 % (fs_rc_high, 1.65 V)
+   * - ``signoff run signoff/vaf_osc_crossings.toml --only spec``
+     - 0.093 % (ss_cold_low_rc_low, 1.35 V)
+     - 0.231 % (fs_hot_high_rc_high, 1.65 V)
+
+The fault ``ota_nin_r4_left_out`` leaves out R4, so that MP4 has its source on ``vdd`` while
+MP3 keeps R3. The offset of ``ota_nin`` then follows the drop on R3, and in the faults check of
+``signoff run signoff/vaf_osc.toml`` its row read FAULT_NIN.
+
+``python -m lugworm.ota_char ramp build/ota`` ramps the supply from 0 V in 10 us with ``en`` low,
 then raises ``en`` at 30 us, at tt (27 C, 1.5 V), ss and sf (-40 C, 1.35 V), and fs and ff
 (125 C, 1.65 V). While ``en`` was low the output of ``ota_pin`` sat at ``vdd`` and that of
-``ota_nin`` within 10.2 mV of ``vss`` (fs), and 30 us after ``en`` both references had started
-(6.30 to 13.35 uA).
+``ota_nin`` within 8.0 mV of ``vss`` (fs), and 30 us after ``en`` both references had started
+(6.67 to 13.23 uA).
 
 Open points
 -----------
 
-* The systematic offset of ``ota_nin`` at fs and 125 C (1.15 and 1.60 mV, gain 54 dB) and its
-  move over temperature use 0.69 % of frequency from the drift budget. Its cause is not found
-  yet; the drift row of the whole schematic will hold it.
 * The input pairs load ``inm`` with several hundred fF against Cint of 100 fF, so the loop
-  crosses unity at 4.4 to 12.0 MHz on the schematic, well below the OTA's own unity-gain
-  frequency. The ideal-element bench of the sizing step had no input capacitance, so the
-  ripple and bandwidth figures there should be checked again with these OTAs.
-* Two OTAs at about 1.37 mV each give an alpha spread of 0.0013 at 1.5 V, which leaves about
-  0.0008 for the reference string within the plan's 0.0015.
+  crosses unity well below the OTA's own unity-gain frequency. The ideal-element bench of the
+  sizing step had no input capacitance, so the ripple and bandwidth figures there should be
+  checked again with these OTAs.
+* The two OTAs' offset sigmas of 1.38 and 1.41 mV give an alpha spread of 0.00132 at 1.5 V,
+  which leaves about 0.0007 for the reference string within the plan's 0.0015.
 
 Layout
 ------
@@ -273,28 +349,25 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
      - ``ota_nin``
    * - Size
      - 145.08 x 56.16 um
-     - 141.16 x 52.86 um
+     - 141.16 x 51.95 um
    * - DRC, LVS, extraction
-     - pass, 123 devices
-     - pass, 122 devices
+     - pass, DEV_PIN devices
+     - pass, DEV_NIN devices
    * - Loop phase margin, extracted, least at tt, ss_cold and ff_hot, 1.35 to 1.65 V
-     - 58.63 deg over both sides (ff_hot, 1.65 V)
+     - PM_SHORT
      -
 
 Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process
-corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V, 180 values) the least extracted phase margin
-is 57.59 deg, at ff_rc_low, 27 C and 1.65 V. At the crossings of the specification's ranges
-(``signoff run signoff/vaf_osc_crossings.toml --only spec``) it is 60.17 deg, at tt. Both runs
-are on the input pairs of four units per device; with two units they gave 58.34 and 61.01 deg.
-These runs load the OTAs with the extracted comparators. With the stand-in pairs they had
-given 58.58, 57.41 and 60.16 deg.
+corners, -40, 27 and 125 C, 1.35, 1.5 and 1.65 V) the least extracted phase margin is
+60.29 deg, on side b at ff_rc_low, 27 C and 1.65 V with the least source. At the crossings of the specification's ranges (``signoff run
+signoff/vaf_osc_crossings.toml --only spec``) it is 62.41 deg, at tt. These runs load the OTAs with the
+extracted comparators and feed ``inp`` through the least and the largest source with the
+decoupling capacitor. Before the reference source was in the bench and before the second
+stages were resized, the same three runs gave 58.63, 57.59 and 60.17 deg.
 
-Extraction costs about 6.6 deg of margin: over the whole matrix the least was 64.0 deg on the
-schematic and 57.41 deg extracted, both with the stand-in pairs. The ``comp_cap_tenth`` fault cuts both Miller capacitors in
-the schematics and the layouts; in the faults check of ``signoff run signoff/vaf_osc.toml`` the
-extracted phase margin then reads -3.1 to 2.8 deg with the extracted comparators and the
-input pairs of four units (-12.4 to 1.1 deg with pairs of two units, -4.7 to 8.2 deg with the
-stand-ins), with every output held inside its window.
+The ``comp_cap_tenth`` fault cuts both Miller capacitors in the schematics and the layouts. In
+the faults check of ``signoff run signoff/vaf_osc.toml`` the extracted phase margin then reads
+PM_FAULT, with every output held inside its window.
 
 The structure check does not see RS and RZ as matched groups, because their halves are
 chained through a block net, so their dummies and rings are not held by it.

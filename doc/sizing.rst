@@ -134,9 +134,8 @@ trimmed-frequency simulation pays for it, so Rint Cint is made as small as the r
 ``vca`` allows. The bandwidth check above bounds it from one side only: a larger Rint with a
 smaller Cint always passes. We therefore also keep Cint at 100 fF or more, well above the
 wiring capacitance of its node, and the ripple on ``vca`` under about 75 mV peak to peak.
-In one-off runs of the same bench while choosing, 400 kOhm with 100 fF moved the period
-by 0.21 % when the bandwidth was halved and was rejected, and the plan's values (250 kOhm,
-0.5 pF) took 2.9 us to settle from reset.
+No figures are given for the other values tried while choosing (400 kOhm with 100 fF, and the
+plan's 250 kOhm with 0.5 pF), because the runs that compared them are not kept.
 
 .. list-table:: Same command as the checks above
    :header-rows: 1
@@ -221,9 +220,12 @@ The threshold of each comparator lies below the peak of its timing node by the s
 the whole loop delay. Over the fine trim window and total delays from 0 to T/8 it spans
 0.519 to 0.701 vdd (``python -m lugworm.sizing.choice``), so ``vca`` can fall to 0.70 V at
 1.35 V, and ``vcb`` lies the same distance below ``vdd``. The command biases one half of each
-candidate pair from a forced current and reports what is left for the tail at that
-threshold, and the knee of candidate tails (the voltage where a tail's current falls 5 %
-below its saturation line).
+candidate pair from a forced current and reports what is left for the tail at a threshold,
+and the knee of candidate tails (the voltage where a tail's current falls 5 % below its
+saturation line). Note that ``benches/budget/headroom.sp`` holds that threshold at 0.525 vdd
+(0.709 V), the end of the plan's window, which lies 8 mV above the end of the chosen core's,
+so the tail margins below can read up to 8 mV high. The largest delay does not depend on that
+threshold, because it is found from the gate voltage that leaves each tail at its knee.
 
 The kit's ``sf`` section holds a fast NMOS and a slow PMOS, and ``fs`` the reverse. At
 -40 C an NMOS 20/0.35 at 2.5 uA needs 0.562 V of Vgs at ``fs``, 0.551 V at ``ss`` and 0.497 V
@@ -259,10 +261,14 @@ PMOS pair ``sf``, and both are worse than ``ss``.
      - 1.5 ns
 
 The comparator share is the largest delay less 1 ns for the latch and drivers. A PMOS pair at
-10 uA leaves no L = 1 um tail in saturation at the edge of the window.
+10 uA leaves no L = 1 um tail in saturation at the edge of the window, and at 20/0.35 it keeps
+only 2 mV at 5 uA. The PMOS pair of ``comp_pin`` is therefore twice as wide as the NMOS pair
+of ``comp_nin``: 40/0.35 per device against 20/0.35.
 
 The drawn comparators use L = 2 um tails, whose knee lies lower than that of the L = 1 um tails
-above. The same command prints them in a table of their own:
+above. The same command prints them in a table of their own. It takes the tail of ``comp_nin``
+as 20/2, while the drawn MN5 is 22/2 (11 units), whose knee lies a little lower still, so its
+figures are on the safe side:
 
 .. list-table:: Drawn comparators, same conditions
    :header-rows: 1
@@ -419,6 +425,19 @@ A 1/1 trim-tree transmission gate that is off puts 2 pA (PMOS half) and -13 pA (
 into a reference node at 125 C. The node has no DC path but the selected branch of the tree,
 so the current sets an offset of I times that branch's resistance, and 3 mV allows about
 220 MOhm.
+
+Reference source
+----------------
+
+``python -m lugworm.sizing.budgets source build/sizing/source``
+
+The OTA input sees its reference through a string tap and one path of five such gates, all
+on. The command runs the path at both ends of each reference range over the five transistor
+corners, -40, 27 and 125 C and 1.35 and 1.65 V, and a ``res_high_po`` unit at the typical,
+low and high passive corners, and adds the largest tap of a string held to 3 uA at 1.65 V.
+Its table, the range of resistance that each OTA can see, is in the changes to the plan
+(Reference source and decoupling), which size the reference node's decoupling capacitor
+from it. ``tests/test_budgets.py`` compares the path with five times a run of one gate.
 
 Open points
 -----------

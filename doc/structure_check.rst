@@ -2,10 +2,11 @@ Structure check
 ===============
 
 RC extraction cannot see a missing guard ring or dummy, and the kit has no gradient model,
-so a pair drawn AABB simulates exactly like ABBA. A cell without MOS is extracted without
-resistance, so an extra length of ``li1`` in one branch of a resistor array is not seen either.
-A guard ring holds the substrate or well only through its contacts, and a ring without them is
-still a closed ring. The structure check reads each GDS with ``klayout.db`` together with the
+so a pair drawn AABB simulates exactly like ABBA. Magic does extract the wiring of a resistor
+array, but the ratio bench sees a branch with extra wiring only as a ratio error at the corners
+it runs, so the check also compares the wiring of the branches from the drawing. A guard ring
+holds the substrate or well only through its contacts, and a ring without them is still a
+closed ring. The structure check reads each GDS with ``klayout.db`` together with the
 description of its matched groups that the generator writes beside it, and fails when the
 drawing and the description disagree, when a group is not matched by construction or when a
 ring is not contacted all round::
@@ -124,9 +125,17 @@ Branch wiring
    For ``res`` groups, the resistance of each branch is solved from its member label to the
    label where it ends, once with the wiring as drawn and once with every net ideal. The
    difference is the wiring resistance, and its share of the ideal branch resistance may differ
-   between branches by at most 0.05 %, half of the array's 0.1 % ratio limit, because the
-   ``resarray`` bench sees the bodies but not the wiring. The four extra ``li1`` squares of the
-   design review (1.9 % of a unit) are far beyond this.
+   between branches by at most 0.05 %, half of the array's 0.1 % ratio limit. The four extra
+   ``li1`` squares of the design review (1.9 % of a unit) are far beyond this.
+
+   The ``resarray`` bench sees the wiring too, because the extracted arrays carry Magic's
+   wiring resistors. In ``resarray_high_2x4_w1p41`` at tt and 27 C, branch A reads 4959.79 ohm
+   extracted and 4796.48 ohm on the schematic, which puts 163.31 ohm of wiring in the branch,
+   and the ratio error of the same run is below 0.00001 % (``signoff sim
+   signoff/primitives.toml resarray --corner tt``, with and without ``--schematic``). The
+   check's own figure for that branch is 222.14 ohm (``-v``), because it divides a branch
+   between bodies and wiring at other points than Magic and the kit's model do. It judges only
+   the difference between branches.
 
 The wiring of a net is cut into rectangles, each a chain of resistors along its long side
 between the points where cuts, labels and neighbouring rectangles meet it. A neighbour that

@@ -1,5 +1,6 @@
 """Build every layout into GDS."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -27,14 +28,20 @@ def designs():
     yield "comp_pin", comparator.layout_pin()
 
 
-def main(argv):
-    out = Path(argv[1] if len(argv) > 1 else "build")
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m lugworm.build",
+        description="Writes every layout and its matched groups into FOLDER/gds.")
+    parser.add_argument("folder", nargs="?", default="build", type=Path, metavar="FOLDER",
+                        help="build folder (default: build)")
+    out = parser.parse_args(arguments).folder
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, design in designs():
         write_gds(design, out / "gds" / f"{name}.gds")
         groups.write(out / "gds" / f"{name}.groups.json", name, design.params["groups"])
         print(f"{name}: {design.params['width'] / 1000:.2f} x {design.params['height'] / 1000:.2f} um")
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main())

@@ -109,7 +109,7 @@ def write_ring(name, params):
     kind = params.get("kind")
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"{name}: unknown ring kind {kind!r}")
-    model = "sky130_fd_pr__nfet_01v8_lvt" if kind == "ptap" else "sky130_fd_pr__pfet_01v8_lvt"
+    model = MODELS["n" if kind == "ptap" else "p"]
     return (f"* {name}: {kind} guard ring around a witness transistor\n"
             f".subckt {name} {' '.join(PORTS['ring'])}\n"
             f"XWITNESS d g s bulk {model} w=1 l=0.35\n"

@@ -119,7 +119,8 @@ def test_figures_refuse_garbled_values():
     assert figures("pair n4: tail 0.2 V\noffset_mv = 0.5\n") == {"offset_mv": [0.5]}
 
 
-@pytest.mark.parametrize("deck, cells", [("loop.sp", {"ota_pin": 2, "ota_nin": 2, "comp_nin": 2, "comp_pin": 2}),
+@pytest.mark.parametrize("deck, cells", [("loop.sp", {"ota_pin": 4, "ota_nin": 4, "comp_nin": 4, "comp_pin": 4}),
+                                         ("offset.sp", {"ota_pin": 2, "ota_nin": 2}),
                                          ("comp.sp", {"comp_nin": 5, "comp_pin": 5})])
 def test_deck_names_its_cells_and_no_models(deck, cells):
     text = (ROOT / "benches" / deck).read_text()

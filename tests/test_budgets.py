@@ -1,5 +1,6 @@
 """Headroom, delay and leakage budgets: limits, worst-of picks and failing runs."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from lugworm.sizing.budgets import BudgetError
 
 CASES = Path(__file__).with_name("cases") / "budgets"
 LIMIT_CURRENT = budgets.LEAKAGE_LIMIT_V / budgets.R2B_OHM
+NAN = math.nan
 
 
 def pair_figures(vgs, knee, pair="n20_10", tail="tn10_10", gain=0.84):
@@ -45,6 +47,24 @@ def test_line_refuses_bad_inputs():
         budgets.largest_width_um(0, budgets.R2B_OHM)
 
 
+@pytest.mark.parametrize("call, name", [
+    (lambda: budgets.line_drop(NAN, budgets.R2B_OHM), "current"),
+    (lambda: budgets.line_drop(1e-9, NAN), "resistance"),
+    (lambda: budgets.line_drop(1e-9, math.inf), "resistance"),
+    (lambda: budgets.line_drop(1e-9, -1.0), "resistance"),
+    (lambda: budgets.line_drop("1e-9", budgets.R2B_OHM), "current"),
+    (lambda: budgets.meets_line(1e-9, budgets.R2B_OHM, limit=NAN), "limit"),
+    (lambda: budgets.meets_line(1e-9, budgets.R2B_OHM, limit=0.0), "limit"),
+    (lambda: budgets.largest_width_um(NAN, budgets.R2B_OHM), "current per um"),
+    (lambda: budgets.largest_width_um(0.0, budgets.R2B_OHM), "current per um"),
+    (lambda: budgets.largest_width_um(296e-9, NAN), "resistance"),
+    (lambda: budgets.largest_width_um(296e-9, budgets.R2B_OHM, limit=-3e-3), "limit"),
+])
+def test_line_names_the_bad_input(call, name):
+    with pytest.raises(BudgetError, match=f"^{name} = "):
+        call()
+
+
 # headroom and delay
 
 def test_delay_just_past_the_largest_leaves_the_gate_too_low():
@@ -65,6 +85,25 @@ def test_rail_at_interpolates_and_refuses_past_the_grid():
         budgets.rail_at(figures, "n20_10", 0.351)
     with pytest.raises(BudgetError):
         budgets.rail_at(figures, "n20_10", 0.049)
+
+
+@pytest.mark.parametrize("call, name", [
+    (lambda: budgets.largest_delay_ns(NAN, 0.7, 0.0315), "peak"),
+    (lambda: budgets.largest_delay_ns(0.832, NAN, 0.0315), "rail"),
+    (lambda: budgets.largest_delay_ns(0.832, 0.7, NAN), "slope"),
+    (lambda: budgets.largest_delay_ns(0.832, 0.7, -0.0315), "slope"),
+    (lambda: budgets.slope_v_per_ns(NAN), "vdd"),
+    (lambda: budgets.slope_v_per_ns(0.0), "vdd"),
+    (lambda: budgets.rail_at(pair_figures(vgs=0.55, knee=0.1), "n20_10", NAN), "headroom"),
+    (lambda: budgets.delay_budget({("ss", -40): pair_figures(0.571, 0.101)}, "n20_10", "tn10_10", vdd=NAN), "vdd"),
+    (lambda: budgets.delay_budget({("ss", -40): pair_figures(0.571, 0.101)}, "n20_10", "tn10_10",
+                                  peak_share=NAN), "peak share"),
+    (lambda: budgets.delay_budget({("ss", -40): pair_figures(0.571, 0.101)}, "n20_10", "tn10_10",
+                                  peak_share=0.0), "peak share"),
+])
+def test_delay_names_the_bad_input(call, name):
+    with pytest.raises(BudgetError, match=f"^{name} = "):
+        call()
 
 
 @pytest.mark.parametrize("offset", [0.001, -0.001])
@@ -212,6 +251,17 @@ def test_runnable_refuses_a_bad_deck_or_corner():
         budgets.runnable(deck + ".param vdd = 1.6\n", "tt", 27, 1.35, models)
 
 
+
+@pytest.mark.parametrize("temp_c, vdd, name", [
+    (NAN, 1.35, "temperature"), (math.inf, 1.35, "temperature"), ("27", 1.35, "temperature"),
+    (27, NAN, "vdd"), (27, 0.0, "vdd"), (27, -1.35, "vdd"),
+])
+def test_runnable_names_a_bad_temperature_or_vdd(temp_c, vdd, name):
+    deck = "title\n.param vdd = 1.5\n.control\n.endc\n"
+    with pytest.raises(BudgetError, match=f"^{name} = "):
+        budgets.runnable(deck, "tt", temp_c, vdd, Path("models.spice"))
+
+
 def test_missing_models_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(BudgetError):
@@ -248,3 +298,71 @@ def test_leakage_deck_at_tt(tmp_path):
     assert figures["ioff_p_l0p35_0v8_na_um"] == pytest.approx(0.5, rel=0.1)
     assert figures["ioff_p_l1_0v8_na_um"] < figures["ioff_p_l0p5_0v8_na_um"] < figures["ioff_p_l0p35_0v8_na_um"]
     assert abs(figures["tee_na"]) < 1e-3 * figures["plain_na"]
+
+
+# reference source
+
+TREE = {("tt", 27, 1.5): {"a236": 30.0, "a264": 32.0, "b736": 150.0, "b764": 120.0},
+        ("sf", -40, 1.35): {"a236": 20.0, "a264": 25.0, "b736": 330.0, "b764": 260.0}}
+UNITS = {("tt", 27): 100.0, ("ll", -40): 80.0, ("hh", 125): 120.0}
+
+
+def test_source_range_against_a_hand_count():
+    sides, string = budgets.source_range(TREE, UNITS)
+    # 1.65 V / 3 uA at the lowest unit, scaled by each corner's unit
+    assert string[("ll", -40)] == pytest.approx(550.0)
+    assert string[("hh", 125)] == pytest.approx(550.0 * 120 / 80)
+    assert sides["a"]["least"] == pytest.approx(20.0 + 0.236 * 0.764 * 550.0)
+    assert sides["a"]["largest"] == pytest.approx(32.0 + 0.264 * 0.736 * 825.0)
+    assert sides["b"]["largest"] == pytest.approx(330.0 + 0.736 * 0.264 * 825.0)
+    assert sides["b"]["tree_largest"][1:] == (("sf", -40, 1.35), "b736")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_source_range_picks_in_either_order(order):
+    tree = dict(list(TREE.items())[::order])
+    units = dict(list(UNITS.items())[::order])
+    sides, _ = budgets.source_range(tree, units)
+    assert sides["a"]["tree_least"][0] == 20.0 and sides["a"]["tree_largest"][0] == 32.0
+    assert sides["b"]["tree_least"][0] == 120.0 and sides["b"]["tree_largest"][0] == 330.0
+
+
+@pytest.mark.parametrize("tree, units, message", [
+    ({}, UNITS, "needs tree paths"),
+    (TREE, {}, "needs tree paths"),
+    (TREE, {("tt", 27): 0.0}, "unit resistance"),
+    (TREE, {("tt", 27): math.nan}, "unit resistance"),
+    ({("tt", 27, 1.5): {**TREE[("tt", 27, 1.5)], "b736": -1.0}}, UNITS, "tree b736"),
+])
+def test_source_range_refuses_bad_inputs(tree, units, message):
+    with pytest.raises(BudgetError, match=message):
+        budgets.source_range(tree, units)
+
+
+def test_source_path_is_five_gates(tmp_path):
+    """The tree path against a second run of one gate alone, at the same tap."""
+    figures = budgets.simulate(budgets.DECKS / "source.sp", "tt", 27, tmp_path / "path", vdd=1.5)
+    budgets.require(figures, budgets.source_names())
+    gate = (budgets.DECKS / "source.sp").read_text().split("Vdd vdd")[0]
+    one = gate + """Vdd vdd 0 {vdd}
+Btemp temp_sense 0 v = temper
+Vtap tap 0 {0.236*vdd}
+Vfar far 0 {0.236*vdd - 1m}
+X1 tap far vdd gate
+.control
+op
+let t = v(temp_sense)
+let supply = v(vdd)
+echo "temp_c = $&t"
+echo "vdd = $&supply"
+let r = 1m/i(vfar)/1000
+echo "gate_kohm = $&r"
+.endc
+.end
+"""
+    deck = tmp_path / "one_gate.sp"
+    deck.write_text(one)
+    single = budgets.simulate(deck, "tt", 27, tmp_path / "gate", vdd=1.5)["gate_kohm"]
+    assert figures["tree_a236_kohm"] == pytest.approx(5 * single, rel=0.01)
+    # a unit of 100 um at about 1 kOhm per um
+    assert figures["unit_kohm"] == pytest.approx(100.0, rel=0.05)

@@ -5,14 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from lugworm import ota
+from lugworm import ota_char
 from lugworm.sizing import choice
 from lugworm.sizing.comparator import DelayError, ramp_delay, two_stage_delay
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/comp.sp"
 CELLS = [ROOT / "cells/comp_nin.spice", ROOT / "cells/comp_pin.spice"]
-TYPICAL = ota.Corner("tt", 27, 1.5)
+TYPICAL = ota_char.Corner("tt", 27, 1.5)
 
 
 # ramp estimate
@@ -112,7 +112,7 @@ O2_FF = {
 
 
 def test_bench_delay_against_the_hand_estimate(tmp_path):
-    point = ota.simulate(OPERATING_POINT, TYPICAL, tmp_path / "op", CELLS)
+    point = ota_char.simulate(OPERATING_POINT, TYPICAL, tmp_path / "op", CELLS)
     gm, gm2, tail = point["gm"][0], point["gm2"][0], point["tail"][0]
     # o1 rests on its clamp, just above the second stage's trip (the mirror's level at balance)
     swing = point["start"][0] - point["trip"][0]
@@ -124,7 +124,7 @@ def test_bench_delay_against_the_hand_estimate(tmp_path):
     estimate_ns = 1e9 * two_stage_delay(gm, sum(O1_FF.values()) * 1e-15, swing, slope, tail,
                                         gm2, sum(O2_FF.values()) * 1e-15, swing2)
 
-    figures = ota.simulate(BENCH.read_text(), TYPICAL, tmp_path / "bench", CELLS)
+    figures = ota_char.simulate(BENCH.read_text(), TYPICAL, tmp_path / "bench", CELLS)
     measured_ns = figures["delay_nin_ns"][1]
 
     # The estimate leaves out the inverter and the Miller capacitance of MP6, so it should

@@ -7,14 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lugworm import ota
+from lugworm import ota_char
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/loop.sp"
 MACROMODEL = ROOT / "tests/cases/loop/two_pole.spice"
 COMPARATORS = ROOT / "tests/cases/loop/comparators.spice"
-TYPICAL = ota.Corner("tt", 27, 1.5)
-LOOPS = ("al", "ah", "bl", "bh")
+TYPICAL = ota_char.Corner("tt", 27, 1.5)
+LOOPS = ("al", "ah", "bl", "bh", "als", "ahs", "bls", "bhs")
 RINT = 500e3
 CINT = 100e-15
 DEFAULTS = dict(a0=1e4, f1=2e3, f2=15e6, kt=0.0, fr=50e6, q=5.0)
@@ -76,14 +76,15 @@ def expected_margin(**params):
 def run(folder, bench=None, **params):
     folder = Path(folder)
     cells = [macromodel(folder, **params), COMPARATORS]
-    figures = ota.simulate(bench or ideal_bench(), TYPICAL, folder / "run", cells)
+    figures = ota_char.simulate(bench or ideal_bench(), TYPICAL, folder / "run", cells)
     for name in ("pm_deg", "vc_mv", "window_ok", "offset_mv"):
         assert len(figures[name]) == len(LOOPS), name
     return figures
 
 
 def targets_mv(vdd=1.5):
-    return [1000 * share * vdd for share in (0.519, 0.701, 0.299, 0.481)]
+    # each window end at the largest source, then at the least
+    return [1000 * share * vdd for share in (0.519, 0.701, 0.299, 0.481)] * 2
 
 
 @pytest.mark.parametrize("offset", ["0", "5m"])
@@ -94,12 +95,12 @@ def test_two_pole_margin(tmp_path, offset):
 
     for margin in figures["pm_deg"]:
         assert margin == pytest.approx(calculated[0], abs=1.0)
-    assert figures["window_ok"] == [1.0] * 4
+    assert figures["window_ok"] == [1.0] * len(LOOPS)
     assert figures["vc_mv"] == pytest.approx(targets_mv(), abs=0.5)
 
     # The servo takes up the offset, so the loop is probed at the same point.
     expected_offset = 5.0 if offset == "5m" else 0.0
-    assert figures["offset_mv"] == pytest.approx([expected_offset] * 4, abs=0.1)
+    assert figures["offset_mv"] == pytest.approx([expected_offset] * len(LOOPS), abs=0.1)
 
 
 def test_margin_just_under_limit_fails(tmp_path):
@@ -131,15 +132,15 @@ def test_no_unity_crossing_reads_zero(tmp_path):
     assert expected_margin(f1=0.1) == []
     figures = run(tmp_path, f1="0.1")
 
-    assert figures["pm_deg"] == [0.0] * 4
-    assert figures["window_ok"] == [1.0] * 4
+    assert figures["pm_deg"] == [0.0] * len(LOOPS)
+    assert figures["window_ok"] == [1.0] * len(LOOPS)
 
 
 def test_offset_beyond_servo_reads_zero(tmp_path):
     figures = run(tmp_path, vos="0.15")
 
-    assert figures["window_ok"] == [0.0] * 4
-    assert figures["pm_deg"] == [0.0] * 4
+    assert figures["window_ok"] == [0.0] * len(LOOPS)
+    assert figures["pm_deg"] == [0.0] * len(LOOPS)
 
 
 @pytest.mark.parametrize("shift_mv, held", [(2.5, False), (1.5, True)])
@@ -161,7 +162,7 @@ def test_target_outside_window(tmp_path, shift_mv, held):
             assert moved[loop][1] == pytest.approx(calculated, abs=1.0)
         else:
             assert moved[loop] == (0.0, 0.0)
-    for loop in ("ah", "bl"):
+    for loop in ("ah", "bl", "als", "ahs", "bls", "bhs"):
         assert moved[loop][0] == 1.0
         assert moved[loop][1] == pytest.approx(calculated, abs=1.0)
 
@@ -170,6 +171,6 @@ def test_missing_cell_fails(tmp_path):
     cell = tmp_path / "only_pin.spice"
     text = MACROMODEL.read_text()
     cell.write_text(text[:text.index(".subckt ota_nin")])
-    with pytest.raises(ota.OtaError):
-        ota.simulate(ideal_bench(), TYPICAL, tmp_path / "run", [cell])
+    with pytest.raises(ota_char.CharError):
+        ota_char.simulate(ideal_bench(), TYPICAL, tmp_path / "run", [cell])
 

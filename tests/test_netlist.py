@@ -1,10 +1,12 @@
 """Schematic writer: parameter errors, fingers and dummies."""
 
 import re
+from pathlib import Path
 
 import pytest
 
-from lugworm import netlist
+from lugworm import netlist, netlist_cap, netlist_res
+from lugworm.blocks import ota
 from lugworm.cells import CAPARRAYS, MIRRORS, PAIRS, PORTS, RESARRAYS, RINGS
 
 PAIR = dict(flavour="n", w=1.0, l=0.35, units=4)
@@ -124,3 +126,28 @@ def test_write_all(tmp_path):
 def test_command_line_needs_a_folder(capsys):
     assert netlist.main([]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# model names
+
+def test_blocks_take_the_model_names_from_the_netlist_writers():
+    assert ota.MODELS is netlist.MODELS
+    assert ota.CAPACITOR == netlist_cap.MODEL
+    assert ota.RESISTOR == netlist_res.model({"kind": "high", "w": 0.35}) == "sky130_fd_pr__res_high_po_0p35"
+
+
+def test_no_block_spells_out_a_model_name():
+    blocks = Path(ota.__file__).parent
+    spelled = [path.name for path in sorted(blocks.glob("*.py")) if "sky130_fd_pr__" in path.read_text()]
+    assert spelled == []
+
+
+@pytest.mark.parametrize("kind, flavour", [("ptap", "n"), ("ntap", "p")])
+def test_ring_witness_takes_the_flavour_model(kind, flavour):
+    (witness,) = instances(netlist.write_ring("ring", {"kind": kind}))
+    assert witness[5] == netlist.MODELS[flavour]
+
+
+def test_ring_of_an_unknown_kind_fails():
+    with pytest.raises(ValueError, match="unknown ring kind 'nokit'"):
+        netlist.write_ring("ring", {"kind": "nokit"})

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from lugworm.sizing import period
+from lugworm.sizing import choice, period
 
 T = 31.25e-9
 RATIO = 1 / 6
@@ -194,3 +194,103 @@ def test_switch_resistances_not_swapped():
 
     plain = period.solve_tau(T, 0.25, RATIO)
     assert period.solve_tau(T, 0.25, RATIO, rs2=0.01) < plain < period.solve_tau(T, 0.25, RATIO, rs1=0.01)
+
+
+# inputs checked at entry
+
+NAN = math.nan
+
+
+@pytest.mark.parametrize("rint", [0, -2, NAN, "14"])
+def test_single_integrator_rint_refused(rint):
+    for call in (lambda: period.single_period(5e-9, 0.25, rint=rint),
+                 lambda: period.single_rc(T, 0.25, rint=rint),
+                 lambda: period.single_alpha(T, 5e-9, rint=rint)):
+        with pytest.raises(ValueError, match="Rint = "):
+            call()
+
+
+def test_single_integrator_rint_just_above_zero_solves():
+    rc = period.single_rc(T, 0.25, rint=1e-3)
+    assert period.single_period(rc, 0.25, rint=1e-3) == pytest.approx(T, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("rc", NAN), ("rc", math.inf), ("rc", 0.0), ("alpha", NAN),
+                                         ("alpha", 0.0), ("alpha", 1.0), ("alpha", True)])
+def test_single_period_inputs_refused(name, value):
+    inputs = {"rc": 5e-9, "alpha": 0.25, **{name: value}}
+    label = {"rc": "RC", "alpha": "alpha"}[name]
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.single_period(**inputs)
+
+
+@pytest.mark.parametrize("name, value", [("rs1", NAN), ("rs2", NAN), ("rs1", -1e-12), ("rs2", -1e-12),
+                                         ("rs1", math.inf), ("rint", NAN), ("rint", 0.0)])
+def test_loads_refused_by_name(name, value):
+    label = {"rs1": "Rs1", "rs2": "Rs2", "rint": "Rint"}[name]
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.alpha_range(RATIO, **{name: value})
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.solve_tau(T, 0.25, RATIO, **{name: value})
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.timing_node(T, 14e-9, RATIO, 0.25, **{name: value})
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.solve_alpha(T, 14e-9, RATIO, **{name: value})
+
+
+def test_switch_resistance_of_zero_is_taken():
+    assert period.solve_tau(T, 0.25, RATIO, rs1=0.0, rs2=0.0) == period.solve_tau(T, 0.25, RATIO)
+
+
+@pytest.mark.parametrize("alpha", [NAN, 0.0, 1.0, -0.25, "0.25"])
+def test_alpha_refused_before_solving(alpha):
+    with pytest.raises(ValueError, match="alpha = "):
+        period.size(10e-9, alpha, RATIO, 200e-15)
+    with pytest.raises(ValueError, match="alpha = "):
+        period.timing_node(T, 14e-9, RATIO, alpha)
+    with pytest.raises(ValueError, match="alpha = "):
+        period.solve_period(14e-9, alpha, RATIO)
+
+
+@pytest.mark.parametrize("name, value, label", [
+    ("capacitance", NAN, "C"), ("capacitance", math.inf, "C"), ("capacitance", 0.0, "C"),
+    ("rint", NAN, "Rint"), ("rint", -500e3, "Rint"), ("rs1", NAN, "Rs1"), ("rs2", -1.0, "Rs2"),
+    ("period", NAN, "T"), ("ratio", NAN, r"R1/\(R1\+R2\)"),
+])
+def test_size_inputs_refused_by_name(name, value, label):
+    inputs = {"period": T, "alpha": 0.25, "ratio": RATIO, "capacitance": 200e-15, "rint": 500e3, name: value}
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.size(**inputs)
+
+
+@pytest.mark.parametrize("name, value", [("period", NAN), ("tau", NAN), ("tau", -14e-9), ("period", "T")])
+def test_solve_alpha_times_refused(name, value):
+    inputs = {"period": T, "tau": 14e-9, **{name: value}}
+    label = {"period": "T", "tau": "tau"}[name]
+    with pytest.raises(ValueError, match=f"{label} = "):
+        period.solve_alpha(inputs["period"], inputs["tau"], RATIO)
+
+
+@pytest.mark.parametrize("delay", [NAN, -1e-12, T / 2])
+def test_level_delay_refused(delay):
+    node = period.timing_node(T, 14e-9, RATIO, 0.25)
+    with pytest.raises(ValueError, match="delay = "):
+        node.level(delay)
+
+
+# chosen core
+
+@pytest.mark.parametrize("vdd", [NAN, 0.0, -1.5, math.inf, None])
+def test_threshold_window_vdd_refused(vdd):
+    with pytest.raises(ValueError, match="vdd = "):
+        choice.threshold_window(vdd)
+
+
+def test_threshold_window_delay_refused():
+    with pytest.raises(ValueError, match="delay = "):
+        choice.threshold_window(1.5, delays=(0.0, NAN))
+
+
+def test_core_alpha_refused():
+    with pytest.raises(ValueError, match="alpha = nan"):
+        choice.core(NAN)

@@ -3,9 +3,10 @@ from laygo2.object.database import Design
 
 from lugworm import cells
 from lugworm.primitives import mirror, pair, rings
+from lugworm.primitives import row as row_plan
 from lugworm.primitives.row import build_row
-from lugworm.tech import KitError, read_layers
-from lugworm.tech.templates import MosRow
+from lugworm.tech import RULES, KitError, read_layers
+from lugworm.tech.templates import TAP, MosRow
 
 
 # gate length at the limit
@@ -144,6 +145,18 @@ def test_every_cell_builds():
         assert pair.layout(name, **params).params["width"] > 0
     for name, params in cells.MIRRORS.items():
         assert mirror.layout(name, **params).params["width"] > 0
+
+
+@pytest.mark.parametrize("name, height", [("pair_n_w4_l0p35", 5820), ("pair_p_w40_l2p5", 10320)])
+def test_vertical_plan_of_a_pair(name, height):
+    # three tracks below the row (tail, outa, outb) and three above (ina, inb, bulk)
+    params = cells.PAIRS[name]
+    design = pair.layout(name, **params)
+    row = MosRow(params["flavour"], round(params["w"] * 1000), round(params["l"] * 1000), 1)
+    row_y = row_plan.FAR_TRACK_Y + 2 * row_plan.TRACK_PITCH + row_plan.ROW_GAP + RULES["poly_endcap"]
+    assert design.params["row_y"] == row_y
+    top_track = row_y + row.top + row_plan.GATE_TRACK_GAP + 2 * row_plan.TRACK_PITCH
+    assert design.params["height"] == top_track + row_plan.RING_GAP + TAP == height
 
 
 # guard rings

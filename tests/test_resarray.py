@@ -3,6 +3,7 @@
 import json
 import re
 from fractions import Fraction
+from itertools import combinations
 from pathlib import Path
 
 import pytest
@@ -27,8 +28,9 @@ def centroids(order):
 @pytest.mark.parametrize("changes, message", [
     ({"units": 0}, "at least 1"),
     ({"units": -2}, "at least 1"),
-    ({"units": 1}, "no derived common-centroid row"),
-    ({"units": 3}, "no derived common-centroid row"),
+    ({"units": 1}, "a place of its own"),
+    ({"units": 3}, "no common-centroid order in one row"),
+    ({"resistors": 3, "units": 3}, "no derived common-centroid row; give a pattern"),
     ({"units": 2.0}, "whole number"),
     ({"units": True}, "whole number"),
     ({"resistors": 1}, "at least 2"),
@@ -82,6 +84,27 @@ def test_derived_pattern_is_common_centroid(resistors, units):
 def test_two_and_three_resistor_patterns():
     assert resarray.pattern(2, 4) == "ABBAABBA"
     assert resarray.pattern(3, 2) == "ABCCBA"
+
+
+@pytest.mark.parametrize("resistors, units, total", [(2, 3, 7.5), (2, 5, 22.5), (4, 3, 16.5)])
+def test_odd_units_with_even_resistors_have_no_row(resistors, units, total):
+    with pytest.raises(ValueError, match=rf"{resistors} resistors of {units} units have no common-centroid "
+                                         rf"order in one row, because .* add up to {total:g};"):
+        resarray.pattern(resistors, units)
+
+
+def test_two_resistors_of_three_units_have_no_common_centroid_row():
+    rows = ["".join("A" if index in picks else "B" for index in range(6)) for picks in combinations(range(6), 3)]
+    assert len(rows) == 20
+    assert not any(len(set(centroids(row).values())) == 1 for row in rows)
+    with pytest.raises(ValueError, match="2 resistors of 3 units have no common-centroid order"):
+        resarray.layout("cell", **{**BASE, "units": 3})
+
+
+def test_odd_units_with_odd_resistors_take_a_given_row():
+    with pytest.raises(ValueError, match="give a pattern"):
+        resarray.pattern(3, 3)
+    assert resarray.pattern(3, 3, "ABCCABBCA") == "ABCCABBCA"
 
 
 @pytest.mark.parametrize("name", sorted(RESARRAYS) + ["given"])

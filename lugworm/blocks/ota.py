@@ -6,8 +6,11 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from lugworm import netlist_res
 from lugworm.blocks import assemble as A
 from lugworm.groups import Group
+from lugworm.netlist import MODELS
+from lugworm.netlist_cap import MODEL as CAPACITOR
 from lugworm.primitives import mirror, pair, resarray, rings
 from lugworm.primitives.row import RowSpec, build_row, label
 from lugworm.tech import nm
@@ -15,9 +18,7 @@ from lugworm.tech import templates as T
 
 PORTS = ["inp", "inm", "out", "vdd", "vss", "en"]
 RAILS = {"n": "vss", "p": "vdd"}
-MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
-RESISTOR = "sky130_fd_pr__res_high_po_0p35"
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR = netlist_res.model(dict(kind="high", w=0.35))
 
 GAP = 1300  # between children, the n-well space rounded up
 RING_GAP = 1000  # MiM plate to its ring
@@ -277,7 +278,7 @@ def parts_pin():
                     Device("MN4", "o1", "d1", "s4"), Device("MN3", "d1", "d1", "s3")],
                    letters={"MN3": "A", "MN4": "B"}),
         resistors("rload", 9.825, 4, [("R3", "s3", "vss"), ("R4", "s4", "vss")]),
-        device_row("nsecond", "n", 2, 0.5, [Device("MN6", "out", "o1", "vss", 4)]),
+        device_row("nsecond", "n", 3.5, 1, [Device("MN6", "out", "o1", "vss", 4)]),
         device_row("nenable", "n", 0.42, 0.35,
                    [Device("MI1", "enb", "en", "vss", 1), Device("MH1", "o1", "enb", "vss", 1)]),
         device_row("penable", "p", 0.42, 1,
@@ -299,7 +300,7 @@ def parts_nin():
                     Device("MP4", "o1", "d1", "s4"), Device("MP3", "d1", "d1", "s3")],
                    letters={"MP3": "A", "MP4": "B"}),
         resistors("rload", 7.325, 4, [("R3", "s3", "vdd"), ("R4", "s4", "vdd")]),
-        device_row("psecond", "p", 4, 1, [Device("MP6", "out", "o1", "vdd", 6)]),
+        device_row("psecond", "p", 3.1, 1, [Device("MP6", "out", "o1", "vdd", 6)]),
         device_row("nenable", "n", 0.42, 0.35,
                    [Device("MI1", "enb", "en", "vss", 1), Device("MH2", "out", "enb", "vss", 1)]),
         device_row("penable", "p", 0.42, 1,

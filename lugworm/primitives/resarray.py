@@ -53,9 +53,19 @@ def pattern(resistors, units, given=None):
     """Unit letters along the row, dummies left out: ABBA-style blocks unless given."""
     letters = ascii_uppercase[:resistors]
     if given is None:
+        if units == 1:
+            raise ValueError("with 1 unit per resistor each resistor has a place of its own, so no "
+                             "order is common-centroid; use 2 or more units")
+        if units % 2 and resistors % 2 == 0:
+            places = resistors * units
+            raise ValueError(
+                f"{resistors} resistors of {units} units have no common-centroid order in one row, "
+                f"because the places (0 to {places - 1}) of each resistor would have to add up to "
+                f"{units * (places - 1) / 2:g}; no odd unit count works with an even number of "
+                f"resistors, so use an even unit count")
         if units % 2:
             raise ValueError(f"{units} units per resistor have no derived common-centroid row; "
-                             "give a pattern")
+                             "give a pattern, such as ABCCABBCA for 3 resistors of 3 units")
         return (letters + letters[::-1]) * (units // 2)
     if not isinstance(given, str) or sorted(given) != sorted(letters * units):
         raise ValueError(f"pattern {given!r} must hold each of {letters} exactly {units} times")

@@ -14,6 +14,13 @@ TRACK = 300  # met2 track width
 TRACK_PITCH = 600
 STRAP_PITCH = 560
 
+# vertical plan, nm
+FAR_TRACK_Y = 700  # lowest track below the row
+NO_TRACK_Y = 250  # stand-in when none below
+ROW_GAP = 450  # track below to poly end
+GATE_TRACK_GAP = 400  # row top to track above
+RING_GAP = 400  # highest track to ring
+
 
 class RowSpec:
     """A row of gates: the net of every gate and of every diffusion region, dummies included."""
@@ -79,10 +86,10 @@ def build_row(name, spec, ports):
 
     # vertical plan
     ring = T.TAP
-    below_y = [700 + index * TRACK_PITCH for index in range(len(spec.below))]
-    row_y = (below_y[-1] if below_y else 250) + 450 + R["poly_endcap"]
-    above_y = [row_y + row.top + 400 + index * TRACK_PITCH for index in range(len(above))]
-    top_ring_y = (above_y[-1] if above_y else row_y + row.top) + 400
+    below_y = [FAR_TRACK_Y + index * TRACK_PITCH for index in range(len(spec.below))]
+    row_y = (below_y[-1] if below_y else NO_TRACK_Y) + ROW_GAP + R["poly_endcap"]
+    above_y = [row_y + row.top + GATE_TRACK_GAP + index * TRACK_PITCH for index in range(len(above))]
+    top_ring_y = (above_y[-1] if above_y else row_y + row.top) + RING_GAP
     height = top_ring_y + ring
 
     # horizontal plan

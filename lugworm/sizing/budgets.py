@@ -1,9 +1,10 @@
-"""Comparator headroom, loop delay and switch leakage budgets from the kit's device models."""
+"""Comparator headroom, loop delay, switch leakage and reference source budgets from the kit's device models."""
 
 import argparse
 import math
 import re
 import sys
+from numbers import Real
 from pathlib import Path
 
 from lugworm import spice
@@ -11,6 +12,8 @@ from lugworm.sizing import choice
 
 DECKS = Path(__file__).resolve().parents[2] / "benches" / "budget"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# typical transistors with both passives low or high
+PASSIVE_SECTIONS = ("ll", "hh")
 TIMEOUT_S = 300
 
 # The kit's sf section holds the fast NMOS and the slow PMOS, and fs the reverse, so the
@@ -50,6 +53,14 @@ LATCH_AND_DRIVERS_NS = choice.LATCH_AND_DRIVERS * 1e9
 LEAKAGE_LIMIT_V = 3e-3
 R2B_OHM = choice.core().r2
 
+# reference string and its trees
+SOURCE_CORNERS = tuple((process, temp_c, vdd) for process in PROCESSES for temp_c in (-40, 27, 125)
+                       for vdd in (1.35, 1.65))
+STRING_CORNERS = tuple((section, temp_c) for section in ("tt", *PASSIVE_SECTIONS) for temp_c in (-40, 27, 125))
+STRING_CURRENT = 3e-6
+STRING_VDD = 1.65
+TAPS = {"a236": 0.236, "a264": 0.264, "b736": 0.736, "b764": 0.764}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 FAILURE = re.compile(r"^\s*(Error|.*\bfailed!|Warning from checkvalid|.*\bnot found\b)", re.IGNORECASE)
 
@@ -62,10 +73,22 @@ def library():
     return spice.library(BudgetError)
 
 
+def number(name, value, unit, positive=False):
+    """value if it is a finite number, and above zero where positive is asked."""
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise BudgetError(f"{name} = {value!r} {unit} must be a finite number")
+    if positive and value <= 0:
+        raise BudgetError(f"{name} = {value:g} {unit} must be positive")
+    return value
+
+
 def runnable(deck_text, process, temp_c, vdd=None, models=None):
     """The deck with the kit's corner and the temperature after its title, and vdd if given."""
-    if process not in PROCESSES:
-        raise BudgetError(f"unknown process corner {process!r}, expected one of {PROCESSES}")
+    if process not in PROCESSES + PASSIVE_SECTIONS:
+        raise BudgetError(f"unknown process corner {process!r}, expected one of {PROCESSES + PASSIVE_SECTIONS}")
+    number("temperature", temp_c, "C")
+    if vdd is not None:
+        number("vdd", vdd, "V", positive=True)
     if "\n" not in deck_text or not deck_text.split("\n", 1)[0].strip():
         raise BudgetError("the deck has no title line")
     if ".control" not in deck_text:
@@ -160,6 +183,7 @@ def worst(values, pick=max):
 
 def rail_at(figures, pair, headroom):
     """The gate's distance from the pair's rail that leaves the tail a given headroom."""
+    number("headroom", headroom, "V")
     points = [(level / 1000, figures[f"rail_{pair}_h{level:03d}"]) for level in LEVELS_MV]
     if not points[0][0] <= headroom <= points[-1][0]:
         raise BudgetError(f"{pair}: headroom {headroom:.3f} V is outside the deck's "
@@ -170,18 +194,21 @@ def rail_at(figures, pair, headroom):
 
 
 def slope_v_per_ns(vdd):
-    return SLOPE_SHARE_PER_NS * vdd
+    return SLOPE_SHARE_PER_NS * number("vdd", vdd, "V", positive=True)
 
 
 def largest_delay_ns(peak, rail, slope):
     """Total loop delay that still leaves the gate at rail: the peak less slope times delay."""
-    if slope <= 0:
-        raise BudgetError(f"slope {slope} V/ns must be positive")
+    number("peak", peak, "V")
+    number("rail", rail, "V")
+    number("slope", slope, "V/ns", positive=True)
     return (peak - rail) / slope
 
 
 def delay_budget(results, pair, tail, vdd=HEADROOM_VDD, peak_share=LOWEST_PEAK_SHARE):
     """Largest total delay at each corner for one pair on one tail; results maps corner to figures."""
+    number("vdd", vdd, "V", positive=True)
+    number("peak share", peak_share, "of vdd", positive=True)
     delays = {}
     for corner, figures in results.items():
         rail = rail_at(figures, pair, figures[f"vmin_{tail}"])
@@ -226,18 +253,21 @@ def comparator_share(results, comparator, vdd=HEADROOM_VDD):
 
 def line_drop(current, resistance):
     """Voltage that an off current sets up across the resistance it feeds, either sign."""
-    if resistance <= 0:
-        raise BudgetError(f"resistance {resistance} must be positive")
+    number("current", current, "A")
+    number("resistance", resistance, "ohm", positive=True)
     return abs(current) * resistance
 
 
 def meets_line(current, resistance, limit=LEAKAGE_LIMIT_V):
+    number("limit", limit, "V", positive=True)
     return line_drop(current, resistance) <= limit
 
 
 def largest_width_um(current_per_um, resistance, limit=LEAKAGE_LIMIT_V):
+    number("current per um", current_per_um, "A/um")
     if current_per_um == 0:
-        raise BudgetError("no off current to size against")
+        raise BudgetError("current per um = 0 A/um leaves no off current to size against")
+    number("limit", limit, "V", positive=True)
     return limit / line_drop(current_per_um, resistance)
 
 
@@ -364,9 +394,55 @@ def leakage_report(results):
     return "\n".join(lines)
 
 
+def source_names():
+    return [f"tree_{tag}_kohm" for tag in TAPS] + ["unit_kohm"]
+
+
+def source_range(tree, units):
+    """Least and largest resistance seen from each side's OTA input, string tap plus tree path.
+
+    tree: {(corner): {tag: kOhm}}; units: {(corner): kOhm of one string unit}. The string is
+    as long as the 3 uA line allows at the lowest unit resistance, and each tap is taken at
+    alpha (1 - alpha) of it.
+    """
+    if not tree or not units:
+        raise BudgetError("the source budget needs tree paths and string units")
+    for corner, value in units.items():
+        number(f"unit resistance at {corner}", value, "kOhm", positive=True)
+    lowest = min(units.values())
+    string = {corner: STRING_VDD / STRING_CURRENT / 1e3 * value / lowest for corner, value in units.items()}
+    sides = {}
+    for side in "ab":
+        tags = [tag for tag in TAPS if tag[0] == side]
+        paths = []
+        for corner, values in tree.items():
+            for tag in tags:
+                paths.append((number(f"tree {tag} at {corner}", values[tag], "kOhm", positive=True), corner, tag))
+        taps = [(TAPS[tag] * (1 - TAPS[tag]) * value, corner, tag) for corner, value in string.items() for tag in tags]
+        sides[side] = dict(least=min(paths)[0] + min(taps)[0], largest=max(paths)[0] + max(taps)[0],
+                           tree_least=min(paths), tree_largest=max(paths), tap_least=min(taps), tap_largest=max(taps))
+    return sides, string
+
+
+def source_report(tree, units):
+    sides, string = source_range(tree, units)
+    lines = [f"String of res_high_po at {STRING_CURRENT * 1e6:g} uA and {STRING_VDD:g} V at its lowest: "
+             f"{min(string.values()):.0f} to {max(string.values()):.0f} kOhm", ""]
+    lines.append("| side | tree path (kOhm) | string tap (kOhm) | source (kOhm) |")
+    lines.append("|---|---|---|---|")
+    for side, figures in sides.items():
+        def place(entry):
+            value, corner, tag = entry
+            return f"{value:.1f} ({corner_name(corner[:2])}" + (f", {corner[2]:g} V" if len(corner) > 2 else "") + f", {tag})"
+        lines.append(f"| {side} | {place(figures['tree_least'])} to {place(figures['tree_largest'])} | "
+                     f"{place(figures['tap_least'])} to {place(figures['tap_largest'])} | "
+                     f"{figures['least']:.1f} to {figures['largest']:.1f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("budget", choices=("headroom", "leakage"))
+    parser.add_argument("budget", choices=("headroom", "leakage", "source"))
     parser.add_argument("folder", type=Path, help="run folder")
     args = parser.parse_args(argv)
 
@@ -375,10 +451,22 @@ def main(argv=None):
             results = run_corners(DECKS / "headroom.sp", HEADROOM_CORNERS, args.folder, HEADROOM_VDD,
                                   headroom_names())
             print(headroom_report(results))
-        else:
+        elif args.budget == "leakage":
             results = run_corners(DECKS / "leakage.sp", LEAKAGE_CORNERS, args.folder, LEAKAGE_VDD,
                                   leakage_names())
             print(leakage_report(results))
+        else:
+            tree = {}
+            for process, temp_c, vdd in SOURCE_CORNERS:
+                folder = Path(args.folder) / f"tree_{process}_{temp_c:g}_{vdd:g}".replace("-", "m")
+                figures = simulate(DECKS / "source.sp", process, temp_c, folder, vdd)
+                require(figures, source_names())
+                tree[(process, temp_c, vdd)] = {tag: figures[f"tree_{tag}_kohm"] for tag in TAPS}
+            units = {}
+            for section, temp_c in STRING_CORNERS:
+                folder = Path(args.folder) / f"string_{section}_{temp_c:g}".replace("-", "m")
+                units[(section, temp_c)] = simulate(DECKS / "source.sp", section, temp_c, folder)["unit_kohm"]
+            print(source_report(tree, units))
     except BudgetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

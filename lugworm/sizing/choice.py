@@ -31,6 +31,8 @@ def core(alpha=ALPHA):
 
 def threshold_window(vdd, delays=(0.0, PERIOD / 8)):
     """Comparator threshold over the fine trim window and the given total delays, in volts."""
+    if not (p.real("vdd", vdd) > 0 and math.isfinite(vdd)):
+        raise ValueError(f"vdd = {vdd:g} V must be positive and finite")
     levels = [core(alpha).node.level(delay) * vdd
               for alpha in (ALPHA_LOW, ALPHA_HIGH) for delay in delays]
     return min(levels), max(levels)

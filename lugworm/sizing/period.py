@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from numbers import Real
 
 # Resistances of the two-integrator form (Rint, Rs1, Rs2) are given in units of
 # R1+R2, voltages in units of vdd, and tau is (R1+R2)C.
@@ -33,8 +34,8 @@ class TimingNode:
         The comparator threshold sits here when the whole loop delay, from the
         crossing to the switch edge, is delay.
         """
-        if not 0 <= delay < self.period / 2:
-            raise ValueError(f"delay {delay:g} s must lie in [0, T/2)")
+        if not 0 <= real("delay", delay) < self.period / 2:
+            raise ValueError(f"delay = {delay:g} s must lie in [0, T/2)")
         charge_time = self.period / 2 - delay
         return (self.charge_asymptote
                 + (self.trough - self.charge_asymptote) * math.exp(-charge_time / self.charge_tau))
@@ -80,21 +81,41 @@ def bisect(function, low, high, tolerance=1e-14, iterations=400):
     return 0.5 * (low + high)
 
 
+# input checks
+
+def real(name, value):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name} = {value!r} is not a number")
+    return value
+
+
 def check_ratio(ratio):
-    if not 0 < ratio < 1:
+    if not 0 < real("R1/(R1+R2)", ratio) < 1:
         raise ValueError(f"R1/(R1+R2) = {ratio:g} must lie in (0, 1)")
 
 
-def check_loads(rint, rs1, rs2):
-    if not rint > 0:
-        raise ValueError(f"Rint = {rint:g} (R1+R2) must be positive")
-    if rs1 < 0 or rs2 < 0:
-        raise ValueError("switch resistances must not be negative")
+def check_rint(rint, unit):
+    """Rint may be infinite, which leaves it out."""
+    if not real("Rint", rint) > 0:
+        raise ValueError(f"Rint = {rint:g} {unit} must be positive")
+
+
+def check_loads(rint, rs1, rs2, unit="(R1+R2)"):
+    check_rint(rint, unit)
+    for name, value in (("Rs1", rs1), ("Rs2", rs2)):
+        if not (real(name, value) >= 0 and math.isfinite(value)):
+            raise ValueError(f"{name} = {value:g} {unit} must be finite and not negative")
 
 
 def check_time(name, value):
-    if not (value > 0 and math.isfinite(value)):
+    if not (real(name, value) > 0 and math.isfinite(value)):
         raise ValueError(f"{name} = {value:g} s must be positive and finite")
+
+
+def check_share(alpha):
+    """alpha as a share of vdd, before any reachable range is known."""
+    if not 0 < real("alpha", alpha) < 1:
+        raise ValueError(f"alpha = {alpha:g} must lie in (0, 1)")
 
 
 def alpha_range(ratio, rint=math.inf, rs1=0.0, rs2=0.0):
@@ -116,8 +137,7 @@ def alpha_range(ratio, rint=math.inf, rs1=0.0, rs2=0.0):
 
 
 def check_alpha(alpha, ratio, rint, rs1, rs2):
-    if not math.isfinite(alpha):
-        raise ValueError(f"alpha = {alpha:g} is not a number")
+    check_share(alpha)
     lowest, highest = alpha_range(ratio, rint, rs1, rs2)
     if alpha <= lowest:
         raise ValueError(
@@ -138,6 +158,7 @@ def timing_node(period, tau, ratio, alpha, rint=math.inf, rs1=0.0, rs2=0.0):
     check_time("T", period)
     check_time("tau", tau)
     check_ratio(ratio)
+    check_share(alpha)
     check_loads(rint, rs1, rs2)
 
     load = 0.0 if math.isinf(rint) else 1 / rint
@@ -193,6 +214,8 @@ def solve_period(tau, alpha, ratio, rint=math.inf, rs1=0.0, rs2=0.0):
 
 def solve_alpha(period, tau, ratio, rint=math.inf, rs1=0.0, rs2=0.0):
     """Reference ratio vref/vdd that gives period with a given (R1+R2)C."""
+    check_time("T", period)
+    check_time("tau", tau)
     lowest, highest = alpha_range(ratio, rint, rs1, rs2)
 
     def excess(alpha):
@@ -239,9 +262,11 @@ def sensitivity(period, alpha, ratio, rint=math.inf, rs1=0.0, rs2=0.0):
 def size(period, alpha, ratio, capacitance, rint=math.inf, rs1=0.0, rs2=0.0):
     """R1 and R2 for a given C, with Rint, Rs1 and Rs2 in ohms."""
     check_time("T", period)
-    if not capacitance > 0:
-        raise ValueError(f"C = {capacitance:g} F must be positive")
+    check_share(alpha)
     check_ratio(ratio)
+    if not (real("C", capacitance) > 0 and math.isfinite(capacitance)):
+        raise ValueError(f"C = {capacitance:g} F must be positive and finite")
+    check_loads(rint, rs1, rs2, unit="ohm")
 
     def relative(tau):
         r12 = tau / capacitance
@@ -300,8 +325,7 @@ def single_alpha(period, rc, rint=math.inf):
     """
     check_time("T", period)
     check_time("RC", rc)
-    if not rint > 0:
-        raise ValueError(f"Rint = {rint:g} R must be positive")
+    check_rint(rint, "R")
 
     def excess(alpha):
         return single_mean(period, rc, alpha, rint) - alpha
@@ -322,10 +346,8 @@ def single_mean(period, rc, alpha, rint):
 def single_rc(period, alpha, rint=math.inf):
     """RC of the single-integrator form for a clock period and alpha."""
     check_time("T", period)
-    if not 0 < alpha < 1:
-        raise ValueError(f"alpha = {alpha:g} must lie in (0, 1) for the single-integrator form")
-    if not rint > 0:
-        raise ValueError(f"Rint = {rint:g} R must be positive")
+    check_share(alpha)
+    check_rint(rint, "R")
 
     def excess(log_rc):
         return single_mean(period, math.exp(log_rc), alpha, rint) - alpha
@@ -337,8 +359,8 @@ def single_rc(period, alpha, rint=math.inf):
 def single_period(rc, alpha, rint=math.inf):
     """Clock period of the single-integrator form for a given RC."""
     check_time("RC", rc)
-    if not 0 < alpha < 1:
-        raise ValueError(f"alpha = {alpha:g} must lie in (0, 1) for the single-integrator form")
+    check_share(alpha)
+    check_rint(rint, "R")
 
     def excess(log_period):
         return single_mean(math.exp(log_period), rc, alpha, rint) - alpha

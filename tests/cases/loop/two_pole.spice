@@ -1,8 +1,9 @@
 * Two-pole OTA macromodels of ideal sources for the loop bench, with an optional resonant
-* bump in the gain, an input offset and rail clamps (shares of the supply).
+* bump in the gain, an input offset and rail clamps (shares of the supply). The offset moves
+* by vostc per kelvin, and by kref per kelvin and volt of inp away from mid-supply.
 .subckt ota_pin inp inm out vdd vss en
-.param a0=1e4 f1=2k f2=15meg kt=0 fr=50meg q=5 vos=0 top=0.99 bottom=0.01
-Bfirst first vss i = -1u*a0*(v(inp) + vos - v(inm))
+.param a0=1e4 f1=2k f2=15meg kt=0 fr=50meg q=5 vos=0 vostc=0 kref=0 top=0.99 bottom=0.01
+Bfirst first vss i = -1u*a0*(v(inp) + vos + (temper - 27)*(vostc + kref*(v(inp) - 0.5*v(vdd, vss))) - v(inm))
 Rfirst first vss 1meg
 Cfirst first vss {1/(6.283185307*f1*1e6)}
 Btank tank vss i = -1u*kt*(v(inp) + vos - v(inm))
@@ -16,8 +17,8 @@ Bout out vss v = min(max(0.5*v(vdd, vss) + v(second), bottom*v(vdd, vss)), top*v
 .ends ota_pin
 
 .subckt ota_nin inp inm out vdd vss en
-.param a0=1e4 f1=2k f2=15meg kt=0 fr=50meg q=5 vos=0 top=0.99 bottom=0.01
-Bfirst first vss i = -1u*a0*(v(inp) + vos - v(inm))
+.param a0=1e4 f1=2k f2=15meg kt=0 fr=50meg q=5 vos=0 vostc=0 kref=0 top=0.99 bottom=0.01
+Bfirst first vss i = -1u*a0*(v(inp) + vos + (temper - 27)*(vostc + kref*(v(inp) - 0.5*v(vdd, vss))) - v(inm))
 Rfirst first vss 1meg
 Cfirst first vss {1/(6.283185307*f1*1e6)}
 Btank tank vss i = -1u*kt*(v(inp) + vos - v(inm))

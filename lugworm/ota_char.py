@@ -26,11 +26,15 @@ TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 SHOWN = re.compile(r"^\s*(device|id)\s+(.*)$")
 FINGER = re.compile(r"^m\.xdut\.x(\w+?)_(\d+)\.")  # ngspice cuts names at 20 characters
 
-# each OTA at the middle of its reference range and threshold window
+# reference and output of each OTA, as shares of vdd, at the middle and both ends of its window
 OTAS = {
-    "ota_pin": dict(reference=0.25, target=0.61, window=(0.519, 0.701)),
-    "ota_nin": dict(reference=0.75, target=0.39, window=(0.299, 0.481)),
+    "ota_pin": dict(points={"middle": (0.25, 0.61), "low": (0.236, 0.519), "high": (0.264, 0.701)},
+                    window=(0.519, 0.701)),
+    "ota_nin": dict(points={"middle": (0.75, 0.39), "low": (0.736, 0.299), "high": (0.764, 0.481)},
+                    window=(0.299, 0.481)),
 }
+ENDS = ("low", "high")
+ALPHA_SENSITIVITY = 9.13  # dT/T per unit alpha
 LOAD = "150f"
 SWING_DROP_DB = 6.0
 
@@ -102,7 +106,7 @@ echo "idd_ua = $&idd_ua"
 """
 
 
-class OtaError(Exception):
+class CharError(Exception):
     pass
 
 
@@ -116,11 +120,11 @@ class Corner:
 
     def __post_init__(self):
         if self.process not in PROCESSES:
-            raise OtaError(f"unknown process corner {self.process!r}, expected one of {', '.join(PROCESSES)}")
+            raise CharError(f"unknown process corner {self.process!r}, expected one of {', '.join(PROCESSES)}")
         if self.passives not in PASSIVES:
-            raise OtaError(f"unknown passive corner {self.passives!r}, expected one of {', '.join(PASSIVES)}")
+            raise CharError(f"unknown passive corner {self.passives!r}, expected one of {', '.join(PASSIVES)}")
         if not (math.isfinite(self.temp) and math.isfinite(self.vdd) and self.vdd > 0):
-            raise OtaError(f"corner needs a finite temperature and a positive supply, got {self.temp}, {self.vdd}")
+            raise CharError(f"corner needs a finite temperature and a positive supply, got {self.temp}, {self.vdd}")
 
     @property
     def name(self):
@@ -135,7 +139,7 @@ def section(path, name):
     """Cards of a library section with the files it includes given in full."""
     match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
     if not match:
-        raise OtaError(f"{path.name} has no section {name}")
+        raise CharError(f"{path.name} has no section {name}")
     cards = []
     for line in match[1].splitlines():
         words = [word.strip("\"'") for word in line.split()]
@@ -150,12 +154,12 @@ def section(path, name):
 
 def models(corner):
     """The kit's cards for a corner; the passive corners are swapped into the transistor section."""
-    cards = section(spice.library(OtaError), corner.process + ("_mm" if corner.seed is not None else ""))
+    cards = section(spice.library(CharError), corner.process + ("_mm" if corner.seed is not None else ""))
     if corner.passives == "typ":
         return cards
     text = "\n".join(cards)
     if "res_nom" not in text:
-        raise OtaError(f"section {corner.process} names no passive corner to replace")
+        raise CharError(f"section {corner.process} names no passive corner to replace")
     text = text.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
     text = text.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}")
     return text.split("\n")
@@ -164,16 +168,16 @@ def models(corner):
 def runnable(deck_text, corner, cells):
     """The deck with models, temperature, seed and cells after its title, and vdd last."""
     if "\n" not in deck_text or not deck_text.split("\n", 1)[0].strip():
-        raise OtaError("the deck has no title line")
+        raise CharError("the deck has no title line")
     if ".control" not in deck_text:
-        raise OtaError("the deck has no .control section")
+        raise CharError("the deck has no .control section")
     title, body = deck_text.split("\n", 1)
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n")
     lines = [title, *models(corner), f".option seed={corner.seed or 1}", f".temp {corner.temp:g}"]
     for cell in cells:
         path = Path(cell)
         if not path.is_file():
-            raise OtaError(f"no cell netlist at {path}")
+            raise CharError(f"no cell netlist at {path}")
         lines.append(f'.include "{path.resolve()}"')
     # The deck's own vdd is a default, and the last definition wins.
     lines += [body, f".param vdd={corner.vdd:g}", ".end", ""]
@@ -185,29 +189,33 @@ def parse(log):
     figures = {}
     for line in log.splitlines():
         if FAILURE.match(line):
-            raise OtaError(f"ngspice reported a failure: {line.strip()}")
+            raise CharError(f"ngspice reported a failure: {line.strip()}")
         match = FIGURE.match(line)
         if not match:
             continue
         try:
             value = float(match[2])
         except ValueError:
-            raise OtaError(f"figure {match[1]} has no number: {line.strip()!r}") from None
+            raise CharError(f"figure {match[1]} has no number: {line.strip()!r}") from None
         if not math.isfinite(value):
-            raise OtaError(f"figure {match[1]} is not finite: {match[2]}")
+            raise CharError(f"figure {match[1]} is not finite: {match[2]}")
         figures.setdefault(match[1], []).append(value)
     if not figures:
-        raise OtaError("the log holds no figures")
+        raise CharError("the log holds no figures")
     return figures
 
 
-def simulate(deck_text, corner, folder, cells, timeout=TIMEOUT_S):
-    """One ngspice run in its own folder; returns the figures, each a list in printed order."""
-    log = spice.run(folder, runnable(deck_text, corner, cells), OtaError, timeout,
+def simulate(deck_text, corner, folder, cells, timeout=TIMEOUT_S, temperatures=None):
+    """One ngspice run in its own folder; returns the figures, each a list in printed order.
+
+    temperatures: those the deck sets itself, in place of the corner's.
+    """
+    log = spice.run(folder, runnable(deck_text, corner, cells), CharError, timeout,
                     init=spice.KIT + "set numdgt=10\n")
-    temperatures = {float(value) for value in TEMPERATURE.findall(log)}
-    if temperatures != {float(corner.temp)}:
-        raise OtaError(f"the run in {folder} was at {sorted(temperatures)} C, not {corner.temp:g} C")
+    expected = {float(temp) for temp in temperatures or [corner.temp]}
+    seen = {float(value) for value in TEMPERATURE.findall(log)}
+    if seen != expected:
+        raise CharError(f"the run in {folder} was at {sorted(seen)} C, not {', '.join(f'{t:g}' for t in sorted(expected))} C")
     return parse(log)
 
 
@@ -226,29 +234,29 @@ def device_currents(log):
             names = fields
             continue
         if names is None or len(fields) != len(names):
-            raise OtaError(f"an id line without its device line: {line.strip()!r}")
+            raise CharError(f"an id line without its device line: {line.strip()!r}")
         for name, value in zip(names, fields):
             finger = FINGER.match(name)
             if not finger:
-                raise OtaError(f"device {name} is no finger of the cell under test")
+                raise CharError(f"device {name} is no finger of the cell under test")
             try:
                 current = float(value)
             except ValueError:
-                raise OtaError(f"device {name} has no current: {value!r}") from None
+                raise CharError(f"device {name} has no current: {value!r}") from None
             device = finger[1].upper()
             currents[device] = currents.get(device, 0.0) + 1e6 * current
         names = None
     if names is not None:
-        raise OtaError("a device line without its id line")
+        raise CharError("a device line without its id line")
     if not currents:
-        raise OtaError("the log holds no device currents")
+        raise CharError("the log holds no device currents")
     return currents
 
 
 def require(figures, names, count=1):
     for name in names:
         if len(figures.get(name, [])) != count:
-            raise OtaError(f"expected {count} value(s) of {name}, got {len(figures.get(name, []))}")
+            raise CharError(f"expected {count} value(s) of {name}, got {len(figures.get(name, []))}")
 
 
 # figures
@@ -258,9 +266,9 @@ def swing(output, gain_db, drop_db=SWING_DROP_DB):
     output = np.asarray(output, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
     if output.shape != gain_db.shape or output.size < 3:
-        raise OtaError("a transfer needs at least three points of output and gain")
+        raise CharError("a transfer needs at least three points of output and gain")
     if not (np.all(np.isfinite(output)) and np.all(np.isfinite(gain_db))):
-        raise OtaError("the transfer holds a value that is not finite")
+        raise CharError("the transfer holds a value that is not finite")
     order = np.argsort(output)
     output, gain_db = output[order], gain_db[order]
     peak = int(np.argmax(gain_db))
@@ -272,7 +280,7 @@ def swing(output, gain_db, drop_db=SWING_DROP_DB):
     while high < output.size - 1 and inside[high + 1]:
         high += 1
     if low == 0 or high == output.size - 1:
-        raise OtaError("the gain does not fall off inside the sweep, so the swing is not bounded")
+        raise CharError("the gain does not fall off inside the sweep, so the swing is not bounded")
     return float(output[low]), float(output[high])
 
 
@@ -280,23 +288,23 @@ def transfer(path):
     """Output and gain in dB from the wrdata file of the open-loop deck."""
     path = Path(path)
     if not path.is_file():
-        raise OtaError(f"{path}: no such file")
+        raise CharError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     if not lines or lines[0].split()[:1] != ["v-sweep"]:
-        raise OtaError(f"{path}: expected a header starting with v-sweep")
+        raise CharError(f"{path}: expected a header starting with v-sweep")
     names = lines[0].split()
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
-        raise OtaError(f"{path}: a row holds something other than numbers") from None
+        raise CharError(f"{path}: a row holds something other than numbers") from None
     if rows.ndim != 2 or rows.shape[1] != len(names) or rows.shape[0] < 3:
-        raise OtaError(f"{path}: expected rows of {len(names)} numbers")
+        raise CharError(f"{path}: expected rows of {len(names)} numbers")
     columns = dict(zip(names, rows.T))
     if "v(out)" not in columns:
-        raise OtaError(f"{path}: needs the column v(out)")
+        raise CharError(f"{path}: needs the column v(out)")
     drive, output = columns["v-sweep"], columns["v(out)"]
     if np.any(np.diff(drive) <= 0):
-        raise OtaError(f"{path}: the sweep does not rise")
+        raise CharError(f"{path}: the sweep does not rise")
     gain = np.abs(np.gradient(output, drive))
     with np.errstate(divide="ignore"):
         gain_db = 20 * np.log10(np.maximum(gain, 1e-30))
@@ -306,10 +314,10 @@ def transfer(path):
 def worst(rows, key, highest=False):
     """The row with the least value of key, or the greatest; a row without the key fails."""
     if not rows:
-        raise OtaError("no rows to choose from")
+        raise CharError("no rows to choose from")
     for row in rows:
         if key not in row or not math.isfinite(row[key]):
-            raise OtaError(f"row {row.get('corner', '?')} has no finite {key}")
+            raise CharError(f"row {row.get('corner', '?')} has no finite {key}")
     return (max if highest else min)(rows, key=lambda row: row[key])
 
 
@@ -317,9 +325,9 @@ def spread(values):
     """Mean and sample sigma of at least two finite values."""
     values = list(values)
     if len(values) < 2:
-        raise OtaError(f"a spread needs two samples or more, got {len(values)}")
+        raise CharError(f"a spread needs two samples or more, got {len(values)}")
     if not all(math.isfinite(value) for value in values):
-        raise OtaError("a sample is not finite")
+        raise CharError("a sample is not finite")
     return statistics.mean(values), statistics.stdev(values)
 
 
@@ -329,21 +337,25 @@ def cell_path(cell):
     return ROOT / "cells" / f"{cell}.spice"
 
 
-def open_loop(cell, corner, folder, cells=None, currents=False):
-    """Gain, UGF, current, input offset and swing of one OTA with its output at mid-window.
+def open_loop(cell, corner, folder, cells=None, currents=False, point="middle"):
+    """Gain, UGF, current, input offset and swing of one OTA with its output held at a point of its window.
 
+    point: middle, low or high, each with the reference that goes with it.
     currents: also the drain current of each device at the operating point.
     """
     settings = OTAS[cell]
-    deck = OPEN_LOOP.format(cell=cell, vdd=corner.vdd, load=LOAD, reference=settings["reference"],
-                            target=settings["target"])
+    if point not in settings["points"]:
+        raise CharError(f"unknown window point {point!r}, expected one of {', '.join(settings['points'])}")
+    reference, target = settings["points"][point]
+    deck = OPEN_LOOP.format(cell=cell, vdd=corner.vdd, load=LOAD, reference=reference, target=target)
     if currents:
         deck = deck.replace("\nop\n", "\nop\nshow m : id\n", 1)
     figures = simulate(deck, corner, folder, cells or [cell_path(cell)])
     require(figures, ["idd_ua", "offset_mv", "a0_db", "ugf_mhz"])
     low, high = swing(*transfer(Path(folder) / "transfer.txt"))
     row = {name: values[0] for name, values in figures.items()}
-    row.update(cell=cell, corner=corner.name, swing_low=low / corner.vdd, swing_high=high / corner.vdd)
+    row.update(cell=cell, corner=corner.name, point=point, process=corner.process, passives=corner.passives,
+               temp=corner.temp, vdd=corner.vdd, swing_low=low / corner.vdd, swing_high=high / corner.vdd)
     window = settings["window"]
     row["covers_window"] = int(row["swing_low"] <= window[0] and row["swing_high"] >= window[1])
     if currents:
@@ -351,10 +363,39 @@ def open_loop(cell, corner, folder, cells=None, currents=False):
     return row
 
 
+def offset_changes(rows, cold=-40, hot=125):
+    """Offset change from cold to hot for each process, passive corner, supply and window point, largest first.
+
+    Each change is also given as a share of frequency, at the period's sensitivity to alpha.
+    """
+    by_key = {}
+    for row in rows:
+        for name in ("offset_mv", "process", "vdd", "point", "temp"):
+            if name not in row:
+                raise CharError(f"row {row.get('corner', '?')} has no {name}")
+        if not math.isfinite(row["offset_mv"]):
+            raise CharError(f"row {row.get('corner', '?')} has no finite offset")
+        key = (row["process"], row.get("passives", "typ"), row["vdd"], row["point"])
+        offsets = by_key.setdefault(key, {})
+        if row["temp"] in offsets:
+            raise CharError(f"row {row.get('corner', '?')} ({row['point']}) is given twice")
+        offsets[row["temp"]] = row["offset_mv"]
+    changes = []
+    for (process, passives, vdd, point), offsets in by_key.items():
+        if cold not in offsets or hot not in offsets:
+            raise CharError(f"{process} at {vdd:g} V, {point}: needs offsets at {cold:g} and {hot:g} C")
+        change = offsets[hot] - offsets[cold]
+        changes.append(dict(process=process, passives=passives, vdd=vdd, point=point, change_mv=change,
+                            frequency_pct=100 * ALPHA_SENSITIVITY * abs(change) / (1000 * vdd)))
+    if not changes:
+        raise CharError("no rows to compare")
+    return sorted(changes, key=lambda change: change["frequency_pct"], reverse=True)
+
+
 def supply_ramp(cell, corner, folder, cells=None):
     """Output while en is low after a supply ramp, and supply current once en has risen."""
-    settings = OTAS[cell]
-    deck = SUPPLY_RAMP.format(cell=cell, vdd=corner.vdd, load=LOAD, reference=settings["reference"],
+    reference = OTAS[cell]["points"]["middle"][0]
+    deck = SUPPLY_RAMP.format(cell=cell, vdd=corner.vdd, load=LOAD, reference=reference,
                               ramp="10u", enable="30u", enable_edge="30.01u", held_at="29u", stop="60u")
     figures = simulate(deck, corner, folder, cells or [cell_path(cell)])
     require(figures, ["held_mv", "idd_ua"])
@@ -380,34 +421,45 @@ def command_char(arguments):
     folder = Path(arguments.folder)
     nominal = Corner("tt", 27, 1.5)
     corners = matrix(passives=tuple(arguments.passives)) + [nominal]
-    tasks = [(open_loop, (cell, corner, folder / "char" / cell / corner.name, None, corner == nominal))
-             for cell in OTAS for corner in corners]
+    cells = arguments.cells
+    tasks = [(open_loop, (cell, corner, folder / "char" / cell / point / corner.name, None, False, point))
+             for cell in cells for point in ENDS for corner in corners]
+    tasks += [(open_loop, (cell, nominal, folder / "char" / cell / "middle" / nominal.name, None, True))
+              for cell in cells]
     rows = parallel(tasks, arguments.jobs)
-    print("| cell | corner | A0 (dB) | UGF (MHz) | offset (mV) | swing (vdd) | current (uA) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| cell | end | corner | A0 (dB) | UGF (MHz) | offset (mV) | swing (vdd) | current (uA) |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in rows:
-        print(f"| {row['cell']} | {row['corner']} | {row['a0_db']:.1f} | {row['ugf_mhz']:.1f} | {row['offset_mv']:.2f} | "
-              f"{row['swing_low']:.3f} to {row['swing_high']:.3f} | {row['idd_ua']:.2f} |")
+        print(f"| {row['cell']} | {row['point']} | {row['corner']} | {row['a0_db']:.1f} | {row['ugf_mhz']:.1f} | "
+              f"{row['offset_mv']:.2f} | {row['swing_low']:.3f} to {row['swing_high']:.3f} | {row['idd_ua']:.2f} |")
     print()
     failed = False
-    for cell in OTAS:
-        own = [row for row in rows if row["cell"] == cell]
-        typical = next(row for row in own if row["corner"] == nominal.name)
-        print(f"{cell}: drain currents at tt 27 C 1.5 V (uA): "
-              + ", ".join(f"{device} {current:.3f}" for device, current in sorted(typical["currents"].items())
+    for cell in cells:
+        middle = next(row for row in rows if row["cell"] == cell and row["point"] == "middle")
+        print(f"{cell}: drain currents at tt 27 C 1.5 V, mid-window (uA): "
+              + ", ".join(f"{device} {current:.3f}" for device, current in sorted(middle["currents"].items())
                           if not device.startswith("D_")))
-        gain, ugf = worst(own, "a0_db"), worst(own, "ugf_mhz")
-        low, high = worst(own, "swing_low", highest=True), worst(own, "swing_high")
-        offsets = [row["offset_mv"] for row in own]
-        print(f"{cell}: at tt 27 C 1.5 V A0 {typical['a0_db']:.1f} dB, UGF {typical['ugf_mhz']:.1f} MHz, "
-              f"{typical['idd_ua']:.2f} uA; least A0 {gain['a0_db']:.1f} dB ({gain['corner']}), "
-              f"least UGF {ugf['ugf_mhz']:.1f} MHz ({ugf['corner']}); swing at least "
-              f"{low['swing_low']:.3f} ({low['corner']}) to {high['swing_high']:.3f} vdd ({high['corner']}); "
-              f"systematic offset {min(offsets):.2f} to {max(offsets):.2f} mV")
-        missed = [row["corner"] for row in own if not row["covers_window"]]
-        if missed:
-            failed = True
-            print(f"{cell}: the swing misses the threshold window at {', '.join(missed)}")
+        print(f"{cell}: supply current at tt 27 C 1.5 V {middle['idd_ua']:.2f} uA, largest "
+              + "{idd_ua:.2f} uA ({corner})".format(**worst([row for row in rows if row["cell"] == cell],
+                                                            "idd_ua", highest=True)))
+        for point in ENDS:
+            own = [row for row in rows if row["cell"] == cell and row["point"] == point]
+            typical = next(row for row in own if row["corner"] == nominal.name)
+            gain, ugf = worst(own, "a0_db"), worst(own, "ugf_mhz")
+            low, high = worst(own, "swing_low", highest=True), worst(own, "swing_high")
+            offsets = [row["offset_mv"] for row in own]
+            change = offset_changes([row for row in own if row is not typical])[0]
+            print(f"{cell}, {point} end: at tt 27 C 1.5 V A0 {typical['a0_db']:.1f} dB, UGF {typical['ugf_mhz']:.1f} MHz, "
+                  f"offset {typical['offset_mv']:.2f} mV; least A0 {gain['a0_db']:.1f} dB ({gain['corner']}), "
+                  f"least UGF {ugf['ugf_mhz']:.1f} MHz ({ugf['corner']}); swing at least "
+                  f"{low['swing_low']:.3f} ({low['corner']}) to {high['swing_high']:.3f} vdd ({high['corner']}); "
+                  f"systematic offset {min(offsets):.2f} to {max(offsets):.2f} mV; largest change from -40 to 125 C "
+                  f"{change['change_mv']:+.2f} mV ({change['process']}, {change['passives']} passives, {change['vdd']:g} V), "
+                  f"{change['frequency_pct']:.2f} % of frequency")
+            missed = [row["corner"] for row in own if not row["covers_window"]]
+            if missed:
+                failed = True
+                print(f"{cell}, {point} end: the swing misses the threshold window at {', '.join(missed)}")
     return 1 if failed else 0
 
 
@@ -415,9 +467,9 @@ def command_offset(arguments):
     folder = Path(arguments.folder)
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
     tasks = [(open_loop, (cell, Corner("tt", 27, 1.5, seed=seed), folder / "offset" / cell / f"s{seed}"))
-             for cell in OTAS for seed in seeds]
+             for cell in arguments.cells for seed in seeds]
     rows = parallel(tasks, arguments.jobs)
-    for cell in OTAS:
+    for cell in arguments.cells:
         offsets = [row["offset_mv"] for row in rows if row["cell"] == cell]
         mean, sigma = spread(offsets)
         print(f"{cell}: {len(offsets)} samples (tt_mm, seeds {seeds[0]} to {seeds[-1]}), input offset mean "
@@ -429,7 +481,7 @@ def command_ramp(arguments):
     folder = Path(arguments.folder)
     corners = [Corner("tt", 27, 1.5), Corner("ss", -40, 1.35), Corner("sf", -40, 1.35),
                Corner("fs", 125, 1.65), Corner("ff", 125, 1.65)]
-    tasks = [(supply_ramp, (cell, corner, folder / "ramp" / cell / corner.name)) for cell in OTAS for corner in corners]
+    tasks = [(supply_ramp, (cell, corner, folder / "ramp" / cell / corner.name)) for cell in arguments.cells for corner in corners]
     rows = parallel(tasks, arguments.jobs)
     for row in rows:
         print(f"{row['cell']} {row['corner']}: output with en low {row['held_mv']:.1f} mV, "
@@ -448,12 +500,13 @@ def main(arguments=None):
     commands.add_parser("ramp", help="supply ramp from 0 V with en low, then en high")
     for command in (char, offset, commands.choices["ramp"]):
         command.add_argument("folder")
+        command.add_argument("--cells", nargs="+", default=list(OTAS), choices=list(OTAS))
         command.add_argument("--jobs", type=int, default=JOBS)
     arguments = parser.parse_args(arguments)
     try:
         return {"char": command_char, "offset": command_offset, "ramp": command_ramp}[arguments.command](arguments)
-    except OtaError as error:
-        print(f"ota: {error}", file=sys.stderr)
+    except CharError as error:
+        print(f"ota_char: {error}", file=sys.stderr)
         return 2
 
 

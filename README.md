@@ -22,6 +22,8 @@ make check
 | `python -m lugworm.checks.devices` | device kinds and sizes in every schematic and extracted netlist |
 | `signoff run` | each configuration in CI: `signoff/primitives.toml` and `signoff/vaf_osc.toml` |
 
+`make` also installs the package into `.venv` in editable mode, so a script outside the repository can import `lugworm` when it is run with `.venv/bin/python`. To draw a cell of your own, start from [A designer's first cell](doc/library.rst), which lists the generator parameters and works through an example.
+
 `make clean` removes `build/`.
 
 laygo2's own GDS writer needs gdspy, which we do not install. Our export goes through `klayout.db` instead.
@@ -52,6 +54,7 @@ CI also prints `tests/misses.txt`, which lists failing test cases of our own by 
 | `benches/` | ngspice testbenches for sign-off and sizing |
 | `cells/` | hand-written schematics, except the comparators, generated finger by finger by `python -m lugworm.blocks.comparator` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `views/` | symbol, LEF and Verilog views with their generators |
-| `doc/` | datasheet and design notes |
-| `tests/` | pytest tests, with inputs written here in `cases/`, files taken from elsewhere in `fixtures/`, and deliberate-bug patches in `faults/` |
+| `doc/` | design notes, the design review and the changes to the plan |
+| `tests/` | pytest tests, with their inputs in `cases/` and deliberate-bug patches in `faults/` |
+
+The symbol, LEF and Verilog views will go in `views/` once they are built.
