@@ -7,11 +7,12 @@ Integrator loop phase margin of ota_pin and ota_nin by a two-injection probe
 * until the OTA output sits at the threshold under test. Each side is probed at both ends of
 * its threshold window, at the reference that belongs to that end.
 *
-* The reference reaches inp through the string tap and a path of its trim tree, and the
-* reference node carries its MiM decoupling capacitor to the nearer rail. Each window end is
-* probed at the least and at the largest source resistance of its side (python -m
-* lugworm.sizing.budgets source). With the capacitor the least is the harder case, because the
-* source's pole then lies nearer the crossover; without it the largest would be.
+* The reference reaches inp through a resistor that stands for the string tap and a path of
+* its trim tree, and the reference node carries its MiM decoupling capacitor to the nearer
+* rail. Each window end is probed at the least and at the largest source resistance of its
+* side (python -m lugworm.sizing.budgets source). With the capacitor the least is the harder
+* case, because the source's pole then lies nearer the crossover; without it the largest would
+* be.
 
 .param vdd=1.5
 .param alpha_low=0.236 alpha_high=0.264
@@ -172,12 +173,12 @@ end
 foreach loop al ah bl bh als ahs bls bhs
   alter vinj_$loop acmag = 1
 end
-ac dec 100 1k 10g
+ac dec 100 1k 1g
 foreach loop al ah bl bh als ahs bls bhs
   alter vinj_$loop acmag = 0
   alter iinj_$loop acmag = 1
 end
-ac dec 100 1k 10g
+ac dec 100 1k 1g
 
 * Middlebrook's combination of the two runs, written without divisions by the forward
 * current, which is zero where the OTA output is an ideal source

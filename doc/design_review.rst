@@ -312,14 +312,15 @@ mutations (seven caught), found five defects in the matched primitives.
        about 1 % of frequency against the drift budget's 0.3 % line for the OTAs. The OTA notes
        had left the cause open.
      - High
-     - The cause is ``o1`` sitting 26 mV above ``d1`` at fs and 125 C. MP6 (24/1) ran at 3.55
-       times the mirror's current density, whose step in gate voltage fell short of the drop
-       on R4, and at four thermal voltages of Vsd that difference unbalances the mirror by
-       percents. MP6 is now 18.6/1, which puts ``o1`` on ``d1``. The mirror and the pair keep
-       their sizes: a narrower mirror (8/1 with MP6 6/1) raised the mirror's gate voltage at
-       sf and -40 C as well and left the pair 57 mV of drain voltage at the top of the
-       reference range (47 dB, 1.7 mV), and longer mirrors or pairs of 12/4 to 20/4 met the
-       line but raised the offset sigma to 1.58 to 1.73 mV (100 samples, against 1.44 mV).
+     - The cause is ``o1`` sitting above ``d1`` at fs and 125 C. MP6 (24/1) ran at 3.55 times
+       the mirror's current density, whose step in gate voltage fell short of the drop on R4,
+       and at four thermal voltages of Vsd that difference unbalances the mirror by percents.
+       MP6 is now 18.6/1, which puts ``o1`` on ``d1``, and the largest change is 0.23 % of
+       frequency (``signoff run signoff/vaf_osc_full.toml --only spec``). The mirror and the
+       pair keep their sizes. In schematic trials that were not kept, a narrower mirror (8/1
+       with MP6 6/1) raised the mirror's gate voltage at sf and -40 C as well and left the pair
+       too little drain voltage at the top of the reference range, and longer input pairs with
+       narrower mirrors met the line but raised the offset sigma by 10 to 20 %.
      - ``ota_nin_offset_change`` in ``signoff/vaf_osc.design.toml`` (all three oscillator
        configurations), the fault ``ota_nin_r4_left_out``, ``tests/test_offset_bench.py``,
        and the OTA notes, Results.
@@ -327,12 +328,14 @@ mutations (seven caught), found five defects in the matched primitives.
        0.117 V of Vdsat, the gain fell to 59 dB, and the offset moved from 0.82 to 2.31 mV over
        temperature. The notes gave gain and offset at mid-window only.
      - High
-     - ``o1`` sat 50 mV above ``d1``, because MN6 (8/0.5) had neither the mirror's length nor
-       its density step, so MP2 had 50 mV less drain voltage than MP1. MN6 is now 14/1, which
-       lowers ``o1`` onto ``d1``: MP2's Vsd at that corner rose from 0.169 to 0.209 V and the
-       gain from 57.2 to 62.8 dB. Halving R3 and R4 as well met the line with more room
-       (0.05 %) but raised the offset sigma from 1.50 to 1.70 mV (100 samples) and was not
-       taken. The OTA notes now give gain and offset at both window ends.
+     - ``o1`` sat above ``d1``, because MN6 (8/0.5) had neither the mirror's length nor its
+       density step, so MP2 had less drain voltage than MP1. MN6 is now 14/1, which lowers
+       ``o1`` onto ``d1``. At that corner, with typical passives, the gain rose from 57.2 to
+       62.8 dB (``python -m lugworm.ota_char char build/ota`` on both sets of cells), and the
+       largest offset change over all passive corners is 0.09 % of frequency. In a schematic trial that was not
+       kept, halving R3 and R4 as well met the line with more room but raised the offset
+       sigma by about 15 %, and it was not taken. The OTA notes now give gain and offset at
+       both window ends.
      - ``ota_pin_offset_change`` in ``signoff/vaf_osc.design.toml``, and
        ``python -m lugworm.ota_char char``, which reports both window ends.
    * - The loop bench fed ``inp`` from an ideal source. Through 100 kOhm, the source the trim

@@ -13,8 +13,9 @@ Each OTA carries its own bias, a constant-gm reference whose current is set by a
 ``res_high_po`` resistor, so the loop bench holds the bias generator with its supply,
 temperature and process dependence. In a constant-gm reference the transconductance follows
 1/Rs, and the OTAs' unity-gain frequency stays within 14.5 to 21.3 MHz over the corners
-below with typical passives, and within 11.6 to 26.9 MHz with the passive corners. The start-up pull-up has its gate on ``bn``, so it is fully on while the reference is
-dead and carries about 0.13 uA once it runs.
+below with typical passives, and within 11.6 to 26.9 MHz with the passive corners. The
+start-up pull-up has its gate on ``bn``, so it is fully on while the reference is dead and
+carries about 0.13 uA once it runs.
 
 Circuits
 --------
@@ -31,8 +32,9 @@ PMOS pair of ``ota_pin`` has its n-well on ``vdd``. The body effect lifts the ta
 where the PMOS threshold nearly vanishes.
 
 Sizes are W/L in um. Resistors are ``res_high_po_0p35`` units in series (about 1 kOhm per um
-of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1``. The currents are drain currents summed over the fingers, as
-``python -m lugworm.ota_char char build/ota`` prints them for tt, 27 C and 1.5 V.
+of body, plus the contact heads of each unit), and capacitors are ``cap_mim_m3_1``. The
+currents are drain currents summed over the fingers, as ``python -m lugworm.ota_char char
+build/ota`` prints them for tt, 27 C, 1.5 V and mid-window.
 
 .. list-table:: ``ota_pin``
    :header-rows: 1
@@ -138,19 +140,22 @@ output sits at its target. Its correction is limited to +/-0.1 V, because an unl
 let ngspice settle on a branch with the input gate hundreds of volts away.
 
 Each side is probed at both ends of its window, with the reference that goes with that end
-(``vca`` = 0.519 vdd with ``vrefa`` = 0.236 vdd, and 0.701 vdd with 0.264 vdd, side b mirrored),
-so the bench prints four sets of figures. The loop is broken between ``out`` and the rest of
+(``vca`` = 0.519 vdd with ``vrefa`` = 0.236 vdd, and 0.701 vdd with 0.264 vdd, side b
+mirrored). The loop is broken between ``out`` and the rest of
 the loop, and two AC runs inject a voltage and then a current at that point. Their loop
 gains are combined as in Middlebrook's method, T = (Tv Ti - 1)/(Tv + Ti + 2), written in the
 deck without dividing by the forward current so that an ideal output stage does not break it.
 The phase margin is the lowest over all falling unity crossings.
 
-The reference reaches ``inp`` as it will in the oscillator, through a string tap and one
-path of its trim tree, with the reference node's MiM decoupling capacitor of 15.8 x 15.8 um
-(0.5 pF) to the nearer rail. The bench holds each side at the largest source resistance that
-the planned string and tree present (``rsource_a`` = 230 kOhm, ``rsource_b`` = 490 kOhm, from
-``python -m lugworm.sizing.budgets source``). The changes to the plan give the sweep over the
-whole range of resistance that chose the capacitor.
+The reference reaches ``inp`` through a resistor that stands for the string tap and one path
+of its trim tree, and the reference node carries its MiM decoupling capacitor of 15.8 x
+15.8 um (0.5 pF) to the nearer rail. Each window end is probed at the least and at the largest
+source resistance that the planned string and tree present (``rsource_a_least`` = 120 kOhm,
+``rsource_a`` = 230 kOhm, ``rsource_b_least`` = 179 kOhm, ``rsource_b`` = 490 kOhm, from
+``python -m lugworm.sizing.budgets source``). The bench thus prints eight sets of figures,
+the least-source loops named with an ``s`` (``als``). With the capacitor the least source is the
+harder case. The changes to the plan give the sweep over the whole range of resistance that
+chose the capacitor.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
@@ -263,15 +268,15 @@ references draw 18.2 uA at tt. The supply current rises with the low passive cor
 the reference current follows 1/Rs.
 
 The second-stage input devices were resized for the offset change (MN6 from 8/0.5 to 14/1,
-MP6 from 24/1 to 18.6/1). Before, ``o1`` sat above ``d1`` at fs and 125 C, by 50 mV in
-``ota_pin`` and 26 mV in ``ota_nin``. In ``ota_pin`` that left MP2 0.169 V of Vsd against
-0.219 V for MP1, and in ``ota_nin`` it unbalanced a mirror that runs at about four thermal
-voltages of Vsd there. The offsets then moved by 2.09 and 1.44 mV over temperature (1.41 % and
-0.80 % of frequency, same command on the earlier cells, typical passives). The mirror of
-``ota_nin`` still runs at 0.129 (MP4) and 0.136 V (MP3) of Vsd at fs, 125 C, 1.35 V and the
-low end, which holds its gain to 55.5 dB there.
-A narrower mirror would raise that, but it raises the mirror's gate voltage at sf and -40 C
-as well and takes the drain headroom of the input pair at the top of the reference range
+MP6 from 24/1 to 18.6/1). Before, ``o1`` sat above ``d1`` at fs and 125 C. In ``ota_pin`` that
+left MP2 less drain voltage than MP1 at the lowest reference, where the pair has little to
+spare, and in ``ota_nin`` it unbalanced a mirror that runs at about four thermal voltages of
+Vsd there. The offsets then moved by 2.09 and 1.44 mV over temperature (1.41 % and 0.80 % of
+frequency), and the least gains were 57.2 and 53.5 dB at fs, 125 C, 1.35 V and the low end
+(same command on the earlier cells, typical passives). The mirror of ``ota_nin`` still runs
+near four thermal voltages of Vsd at that corner, which holds its gain to 55.5 dB there. A
+narrower mirror would raise that, but it raises the mirror's gate voltage at sf and -40 C as
+well and takes the drain headroom of the input pair at the top of the reference range
 (design review).
 
 Offset change bench
@@ -300,8 +305,8 @@ read 0.270 and 0.337 mV.
      - ``ota_pin``
      - ``ota_nin``
    * - ``signoff run signoff/vaf_osc.toml``
-     - SHORT_PIN
-     - SHORT_NIN
+     - 0.080 % (ss_cold, 1.35 V)
+     - 0.152 % (ff_hot, 1.35 V)
    * - ``signoff run signoff/vaf_osc_full.toml --only spec``
      - 0.088 % (sf_rc_low, 1.35 V)
      - 0.231 % (fs_rc_high, 1.65 V)
@@ -310,8 +315,9 @@ read 0.270 and 0.337 mV.
      - 0.231 % (fs_hot_high_rc_high, 1.65 V)
 
 The fault ``ota_nin_r4_left_out`` leaves out R4, so that MP4 has its source on ``vdd`` while
-MP3 keeps R3. The offset of ``ota_nin`` then follows the drop on R3, and in the faults check of
-``signoff run signoff/vaf_osc.toml`` its row read FAULT_NIN.
+MP3 keeps R3. The offset of ``ota_nin`` then follows the drop on R3. With the patch applied to
+a copy, ``signoff run signoff/vaf_osc.toml --only spec`` read 5.87 to 7.89 % on
+``ota_nin_offset_change`` (most at ff_hot, 1.35 V), and 30.4 deg of loop margin.
 
 ``python -m lugworm.ota_char ramp build/ota`` ramps the supply from 0 V in 10 us with ``en`` low,
 then raises ``en`` at 30 us, at tt (27 C, 1.5 V), ss and sf (-40 C, 1.35 V), and fs and ff
@@ -351,10 +357,10 @@ reference mirror is a ``mirror``. A resistor of the reference (RS) and the nulli
      - 145.08 x 56.16 um
      - 141.16 x 51.95 um
    * - DRC, LVS, extraction
-     - pass, DEV_PIN devices
-     - pass, DEV_NIN devices
+     - pass, 123 devices
+     - pass, 122 devices
    * - Loop phase margin, extracted, least at tt, ss_cold and ff_hot, 1.35 to 1.65 V
-     - PM_SHORT
+     - 60.88 deg over both sides (ff_hot, 1.65 V, side b, low end, least source)
      -
 
 Over the whole matrix (``signoff run signoff/vaf_osc_full.toml --only spec``: five process
@@ -367,7 +373,7 @@ stages were resized, the same three runs gave 58.63, 57.59 and 60.17 deg.
 
 The ``comp_cap_tenth`` fault cuts both Miller capacitors in the schematics and the layouts. In
 the faults check of ``signoff run signoff/vaf_osc.toml`` the extracted phase margin then reads
-PM_FAULT, with every output held inside its window.
+-4.6 to 4.2 deg, with every output held inside its window.
 
 The structure check does not see RS and RZ as matched groups, because their halves are
 chained through a block net, so their dummies and rings are not held by it.

@@ -80,27 +80,26 @@ The largest path of ``vrefb`` conducts through its PMOS alone, at sf, -40 C and 
 the tap at 0.736 vdd.
 
 A resistance at ``inp`` costs phase margin, because the pair's gate capacitance couples the
-tail, which follows ``inm``, into ``inp``. With 100 kOhm and nothing else the extracted
-``ota_nin`` lost 6.6 deg at ff, 27 C and 1.65 V. Each reference node therefore carries a
-``cap_mim_m3_1`` of 15.8 x 15.8 um (0.5 pF) to the nearer rail, ``vss`` for ``vrefa`` and
-``vdd`` for ``vrefb``. Above about 50 kOhm the node is then held at the loop's crossover and
-the margin rises with the resistance; near 20 kOhm, where the pole of the source sits at the
-crossover, the margin dips by about 1 deg, and no tree reaches that low.
+tail, which follows ``inm``, into ``inp``. In the review of the OTAs, 100 kOhm and nothing else
+cost the extracted ``ota_nin`` 6.6 deg at ff, 27 C and 1.65 V. Each reference node therefore
+carries a ``cap_mim_m3_1`` of 15.8 x 15.8 um (0.5 pF) to the nearer rail, ``vss`` for ``vrefa``
+and ``vdd`` for ``vrefb``. Above about 50 kOhm the node is then held at the loop's crossover
+and the margin rises with the resistance. Near 20 kOhm, where the pole of the source sits at
+the crossover, the margin dips by about 1 deg, and no tree reaches that low.
 
 The loop bench carries this capacitor and probes each window end at the least and at the
 largest source of its side: 120 and 230 kOhm for ``vrefa``, 179 and 490 kOhm for ``vrefb``.
 With the capacitor the least source is the harder case, because its pole lies nearer the
 crossover. The trim cell is built to this capacitor and within these resistances. A tree or
-string of lower resistance than the least above, or a smaller capacitor, moves the pole
-towards the crossover and needs the sweep below run again. The sweep runs the bench over the
-source resistance at the corner of least margin:
-``signoff sim signoff/vaf_osc_full.toml loop --corner ff_rc_low --at vdd=1.65 --at temp=27
---at rsource_a=1,20k,50k,120k,230k --at rsource_b=1``, and the same for ``rsource_b`` up to
-490k. The table reads the loops whose resistance the sweep sets. It was run with the drawn
-``ota_pin`` and with ``ota_nin`` one step before its drawn second stage (MP6 of 18/1 against
-18.6/1). On the drawn cells the
-bench's own least-source loops read 60.29 deg for ``ota_nin`` at 179 kOhm, at the same corner
-(``signoff run signoff/vaf_osc_full.toml --only spec``).
+string of lower resistance than the least above, or a smaller capacitor, moves the pole towards
+the crossover and needs the sweep below run again. The sweep runs the bench over the source
+resistance at the corner of least margin: ``signoff sim signoff/vaf_osc_full.toml loop --corner
+ff_rc_low --at vdd=1.65 --at temp=27 --at rsource_a=1,20k,50k,120k,230k --at rsource_b=1``, and
+the same for ``rsource_b`` up to 490k. The table reads the loops whose resistance the sweep
+sets. It was run with the drawn ``ota_pin`` and with ``ota_nin`` one step before its drawn
+second stage (MP6 of 18/1 against 18.6/1). On the drawn cells the bench's own least-source
+loops read 60.29 deg for ``ota_nin`` at 179 kOhm, at the same corner (``signoff run
+signoff/vaf_osc_full.toml --only spec``).
 
 .. list-table:: Least phase margin at ff_rc_low, 27 C, 1.65 V, extracted, both window ends
    :header-rows: 1
