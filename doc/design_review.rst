@@ -332,10 +332,10 @@ mutations (seven caught), found five defects in the matched primitives.
        density step, so MP2 had less drain voltage than MP1. MN6 is now 14/1, which lowers
        ``o1`` onto ``d1``. At that corner, with typical passives, the gain rose from 57.2 to
        62.8 dB (``python -m lugworm.ota_char char build/ota`` on both sets of cells), and the
-       largest offset change over all passive corners is 0.09 % of frequency. In a schematic trial that was not
-       kept, halving R3 and R4 as well met the line with more room but raised the offset
-       sigma by about 15 %, and it was not taken. The OTA notes now give gain and offset at
-       both window ends.
+       largest offset change over all passive corners is 0.09 % of frequency. In a schematic
+       trial that was not kept, halving R3 and R4 as well met the line with more room but
+       raised the offset sigma by about 15 %, and it was not taken. The OTA notes now give gain
+       and offset at both window ends.
      - ``ota_pin_offset_change`` in ``signoff/vaf_osc.design.toml``, and
        ``python -m lugworm.ota_char char``, which reports both window ends.
    * - The loop bench fed ``inp`` from an ideal source. Through 100 kOhm, the source the trim
