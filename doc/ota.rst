@@ -289,7 +289,10 @@ OTA's worse end as ``pin_change_pct`` and ``nin_change_pct``, which the project'
 ``signoff/vaf_osc.design.toml`` hold at 0.3 %. That is the drift budget's line for the
 comparators, the OTAs' offset drift and the ripple shape together. Each OTA is charged the
 whole period's sensitivity, although its offset moves only its own half period, so the two
-together stay within the line.
+OTAs together stay within the line. The rows do not keep a share of it for the comparators and
+the ripple shape. With the figures of ``signoff run signoff/vaf_osc_full.toml --only spec`` in
+the table below, the two OTAs move the period by at most (0.088 + 0.231)/2 = 0.16 %, which
+leaves 0.14 %. The oscillator's drift row, still open, judges the sum.
 
 ``tests/test_offset_bench.py`` runs the bench on macromodels whose offset moves by a set
 amount per kelvin: a change of 0.301 % reads 0.301 %, a falling offset reads like a rising one,
