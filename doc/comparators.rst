@@ -3,17 +3,21 @@ Comparators
 
 ``comp_nin`` (side a, NMOS input) compares ``vosca`` with ``vca`` over 0.519 to 0.701 vdd, and
 ``comp_pin`` (side b, PMOS input) compares ``voscb`` with ``vcb`` over 0.299 to 0.481 vdd.
-Their schematics in ``cells/`` are generated finger by finger from the drawn rows by
+These windows hold while the total loop delay stays within T/8 (3.9 ns). The comparators' delay
+limits with the latch allow more, which takes ``vca`` lower and ``vcb`` higher. Their
+schematics in ``cells/`` are generated finger by finger from the drawn rows by
 ``python -m lugworm.blocks.comparator``, and both are laid out whole from the primitives by the
 block assembler.
 
 **Status: not signed off.** Both cells are DRC and LVS clean and extracted, and both load
 the OTAs in the loop bench of the oscillator configurations. Their own rows live in the
 working configuration ``signoff/comparators.toml`` (not a CI configuration; it ends SIGNOFF
-FAIL while ``comp_pin`` misses), and both stay in ``signoff/pending``. ``comp_nin`` meets its
-delay, common-mode, recovery, reset and supply rows at every corner there; under mismatch it
-does not (Mismatch). ``comp_pin`` misses its delay and recovery rows, and at fs, 125 C and
-1.35 V it rests in the decided state at the low end of its window.
+FAIL while ``comp_pin`` misses), and both stay in ``signoff/pending``. The rows of ``comp_nin``
+are run with its threshold over 0.519 to 0.701 vdd (the common-mode row up to 0.75 vdd), and
+there it meets its delay, common-mode, recovery, reset and supply rows at every corner. Its
+reset check fails at fs_cold with the threshold at 0.48 vdd (Common-mode case), and under
+mismatch it misses its rows (Mismatch). ``comp_pin`` misses its delay and recovery rows, and at
+fs, 125 C and 1.35 V it rests in the decided state at the low end of its window.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -260,9 +264,10 @@ with all six window parameters set.
      - 6.75 to 7.35 ns
 
 ``comp_nin`` meets 4.6 ns over the whole range; ``comp_pin`` fails everywhere. In the same runs
-the reset check failed at fs_cold with the threshold of ``comp_nin`` at 0.48 vdd, below its
-window: after ``en`` rose and before its crossing, with its node at 0 V, ``out`` dipped to
-1.05 V, under the check's 0.9 vdd but above vdd/2. The far end of each range is kept as a row,
+the reset check failed at fs_cold with the threshold of ``comp_nin`` at 0.48 vdd, below
+0.519 vdd, which the loop reaches at the lowest code when the loop delay exceeds T/8. After
+``en`` rose and before its crossing, with its node at 0 V, ``out`` dipped to 1.05 V, under the
+check's 0.9 vdd but above vdd/2. The far end of each range is kept as a row,
 ``comp_delay_nin_cm`` and ``comp_delay_pin_cm``.
 
 Why ``comp_pin`` misses its rows

@@ -29,7 +29,7 @@ OTAs.
      - The ideal-element benches show the settling time and the ripple (``python -m lugworm.sizing.ideal``, run in ``make check``). A unit case with a too-short window must fail, and an ss, -40 C ``freq`` run started 50 mV off must agree with a seeded run within 0.05 % (the whole-schematic step).
    * - The comparator common-mode table left out the delay. The threshold sits below the peak by the slope times the comparator delay plus about 1 ns of latch and drivers, so on the plan's first-cut core, which has no Rint, ``vca`` spans 0.525 to 0.72 vdd and ``vcb`` 0.28 to 0.475 vdd over the fine trim window and total delays up to T/8. At ss, -40 C, 1.35 V and the lowest alpha, ``vca`` is 0.71 V and a 4/0.35 NMOS pair at 5 uA leaves its tail 90 mV (87 mV on the PMOS side), so the delay runs away.
      - Medium
-     - The table is corrected, and the delay budget comes from the pair headroom at the slowest crossing. On the chosen core, with Rint, ``vca`` spans 0.519 to 0.701 vdd and ``vcb`` 0.299 to 0.481 vdd (``python -m lugworm.sizing.choice``), the window of the OTA and comparator notes and of the loop bench. Both pairs were first set at about 20/0.35, which holds for the NMOS pair only. On a 40/1 tail at sf and -40 C a PMOS pair of 20/0.35 keeps 2 mV of tail margin at 5 uA and -38 mV at 10 uA, so ``comp_pin`` is drawn at 40/0.35 per device and ``comp_nin`` at 20/0.35, both on 10 uA. Their comparator shares are 3.65 ns (sf) and 4.62 ns (fs) (``python -m lugworm.sizing.budgets headroom build/sizing/headroom``, see the sizing notes). The crossings include ss, -40 C, 1.35 V with res and cap high.
+     - The table is corrected, and the delay budget comes from the pair headroom at the slowest crossing. On the chosen core, with Rint, ``vca`` spans 0.519 to 0.701 vdd and ``vcb`` 0.299 to 0.481 vdd (``python -m lugworm.sizing.choice``), the window of the OTA and comparator notes and of the loop bench for total loop delays up to T/8. Both pairs were first set at about 20/0.35, which holds for the NMOS pair only. On a 40/1 tail at sf and -40 C a PMOS pair of 20/0.35 keeps 2 mV of tail margin at 5 uA and -38 mV at 10 uA, so ``comp_pin`` is drawn at 40/0.35 per device and ``comp_nin`` at 20/0.35, both on 10 uA. Their comparator shares are 3.65 ns (sf) and 4.62 ns (fs) (``python -m lugworm.sizing.budgets headroom build/sizing/headroom``, see the sizing notes). The crossings include ss, -40 C, 1.35 V with res and cap high.
      - A comparator delay sweep over 0.45 to 0.75 vdd of common mode at ss, -40 C and 1.35 V (the comparator and switch step), and the lowest-alpha crossing run of the last row (the crossings step).
    * - The thesis's Rint correction was applied to the charge phase only. Rint returns to the OTA virtual ground at ``vref``, so its mean current is zero and Rint = 14.4 (R1+R2) moves the period by 0.02 %. The wrong correction moves the solved (R1+R2)C by 1.4 % and breaks the 1 % match of the sizing use case.
      - Medium

@@ -4,7 +4,9 @@ Integrator OTAs
 Each side of vaf_osc has an active RC integrator built around a two-stage Miller OTA.
 ``ota_pin`` (side a) has a PMOS input pair for its reference of 0.236 to 0.264 vdd and drives
 ``vca`` over 0.519 to 0.701 vdd. ``ota_nin`` (side b) has an NMOS input pair for 0.736 to
-0.764 vdd and drives ``vcb`` over 0.299 to 0.481 vdd. Both are hand-written schematics in
+0.764 vdd and drives ``vcb`` over 0.299 to 0.481 vdd. These output windows hold while the
+total loop delay stays within T/8 (3.9 ns). The comparators' delay limits with the latch allow
+more, which takes ``vca`` lower and ``vcb`` higher. Both are hand-written schematics in
 ``cells/`` with the pins ``inp inm out vdd vss en``. While ``en`` is low, the output of
 ``ota_pin`` is held at ``vdd`` and that of ``ota_nin`` at ``vss``, and the second stage is
 switched off by pulling its gate to the rail.
