@@ -14,10 +14,10 @@ the OTAs in the loop bench of the oscillator configurations. Their own rows live
 working configuration ``signoff/comparators.toml`` (not a CI configuration; it ends SIGNOFF
 FAIL while ``comp_pin`` misses), and both stay in ``signoff/pending``. The rows of ``comp_nin``
 are run with its threshold over 0.519 to 0.701 vdd (the common-mode row up to 0.75 vdd), and
-there it meets its delay, common-mode, recovery, reset and supply rows at every corner. Its
-reset check fails at fs_cold with the threshold at 0.48 vdd (Common-mode case), and under
-mismatch it misses its rows (Mismatch). ``comp_pin`` misses its delay and recovery rows, and at
-fs, 125 C and 1.35 V it rests in the decided state at the low end of its window.
+there it meets its delay, common-mode, recovery, reset and supply rows at every corner. In the
+runs of the common-mode case its reset check failed at fs_cold with the threshold at 0.48 vdd,
+and under mismatch it misses its rows (Mismatch). ``comp_pin`` misses its delay and recovery
+rows, and at fs, 125 C and 1.35 V it rests in the decided state at the low end of its window.
 
 .. list-table:: Ports
    :header-rows: 1
